@@ -1,0 +1,3 @@
+* TAP: no devices
+.SUBCKT TAP VDD VSS
+.ENDS TAP

@@ -1,0 +1,123 @@
+Row template
+============
+
+Every dp12t cell sits on one row of 5.04 um with a Metal1 rail on each edge. The NWell, pSD and diffusion edges are the same in every cell, so any two cells abut in any order and flip. Rows alternate in orientation and share their rails, so the NWell of one row meets the NWell of the flipped row above it across the VDD rail.
+
+The values below are the ones the generators draw. They are defined once, in ``dp12t/template.py``, and every generator and check reads them from there. Each passed the kit's DRC in ``signoff run`` on TAP, FILL1, FILL2 and INV_X4, alone and abutted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 22 54
+
+   * - Item
+     - Value
+     - Reason and kit rule
+   * - Row height
+     - 5.04 um
+     - 12 Metal1 tracks of 0.42 um, the kit's Metal1 pitch.
+   * - Site
+     - ``dp12t_site``, 0.48 x 5.04 um, SYMMETRY Y
+     - The kit's Metal2 pitch, so every site has one vertical track.
+   * - Rails
+     - Metal1, 0.60 um, centred on y = 0 (VSS) and y = 5.04 (VDD)
+     - Wide for the supply current of the X8 cells. Pins and other Metal1 keep 0.22 um from a rail (M1.e).
+   * - Metal1 signal tracks
+     - y = 0.84 + 0.42 k, k = 0 to 8
+     - M1.a 0.16 um and M1.b 0.18 um fit within the 0.42 um pitch.
+   * - Metal2 tracks
+     - x = 0.24 + 0.48 k
+     - Site centres. ``lef/dp12t_tracks.tcl`` gives them to OpenROAD.
+   * - Pins
+     - Metal1 bar 0.26 um high on a signal track, reaching two or more Metal2 tracks
+     - A Via1 of 0.19 um (V1.a) with 0.05 um of Metal1 beyond it along the bar (V1.c1). Bars keep 0.09 um from the cell sides.
+   * - Metal2 in a cell
+     - none
+     - lclayout routes on poly and Metal1 only, and the block's router owns Metal2.
+   * - NMOS diffusion band
+     - y = 0.50 to 1.86
+     - lclayout aligns NMOS to the bottom of the band (``transistor_offset_y``). The top keeps pSD.j (0.30 um to pSD) and NW.d (0.31 um to NWell).
+   * - PMOS diffusion band
+     - y = 2.96 to 4.54
+     - lclayout aligns PMOS to 0.50 um below the VDD rail's centre. pSD encloses it by pSD.c (0.18 um) and NWell by NW.c (0.31 um).
+   * - NWell
+     - y = 2.40 to 5.43, 0.24 um beyond both sides
+     - Ends 0.39 um above the VDD rail, so the N+ tie under the rail has NW.e (0.24 um) in a lone TAP. The side extension gives the same enclosure at a row end.
+   * - pSD
+     - y = 2.40 to 4.86, 0.07 um beyond both sides
+     - Stops 0.03 um below the N+ tie (pSD.d1). The side extension keeps pSD.c at a row end.
+   * - Diffusion to the cell side
+     - 0.11 um or more
+     - Two abutted cells keep Act.b (0.21 um) between their diffusions.
+   * - Gate pitch
+     - 0.51 um
+     - Gat.a 0.13 um plus a 0.16 um contact (Cnt.a) with Cnt.f 0.11 um on each side. Cells are rounded up to whole sites after routing.
+   * - Outline
+     - prBoundary (189/4), the cell's size
+     -
+   * - Ties
+     - none in logic cells
+     - TAP has an N+ tie under VDD (Activ 4.89 to 5.19 outside pSD) and a P+ tie under VSS (Activ -0.15 to 0.15 in a pSD patch of -0.18 to 0.18, pSD.c1 0.03 um).
+   * - Tie contacts
+     - one a tie, on a site edge
+     - The rows above and below share the tie band and may be shifted by any number of sites, so every tie contact lies on the same 0.48 um lattice. Two contacts a tie, centred in the cell, overlapped into bars when the rows were shifted by one site (CntB.a1, CntB.b, CntB.b2 in the abutment check).
+   * - Tap spacing
+     - no diffusion over 20 um from a tie (LU.a, LU.b)
+     - In a block, ``tapcell -distance 17`` with TAP as endcap.
+
+Changes from the plan
+---------------------
+
+The PMOS band ends at 4.54 um, not 4.56 um, because lclayout keeps PMOS as far from the VDD rail's centre as NMOS is from the VSS rail's centre. The pSD patch of the substrate tie is 0.18 um around its Activ, the kit's pSD.c1 of 0.03 um, where the plan gave no value. TAP takes one contact a tie instead of a row of them, for the abutment reason in the table.
+
+Generators
+----------
+
+``layout/generate.py CELL`` builds ``build/gds/CELL.gds`` from the generator source ``layout/CELL.py``. A source sets ``GENERATOR`` to ``lclayout`` or ``klayout.db``.
+
+For lclayout, the source holds the layout netlist, the committed placement and the pin bars. The layout netlist names its devices ``nmos`` and ``pmos``, because lclayout takes every model that does not start with ``n`` for PMOS and would read the kit's ``sg13_lv_nmos`` as PMOS. lclayout runs with the committed placement, ``PYTHONHASHSEED=0`` and 50 router iterations, and the step fails if lclayout does not finish. The finishing step in ``dp12t/finish.py`` then keeps lclayout's Activ, GatPoly, Cont and Metal1, widens the cell to whole sites with the devices centred, and draws the outline, the NWell and pSD bands, the rails and a pin bar for every signal pin. A pin bar that misses its net, comes within 0.18 um of another net or 0.22 um of a rail, or reaches a cell side stops the build.
+
+lclayout puts a ``None`` field into the hash of each transistor. Before Python 3.12 the hash of ``None`` follows its address, so the same placement and seed gave a different routing from run to run under Python 3.11. The build uses Python 3.13, where the layout repeats exactly. Under another hash seed the routing still differs (``tests/test_hash_seed.py``, a listed miss), so the seed stays pinned.
+
+Cells
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Function
+     - Sites
+     - Area (um2)
+     - Transistors
+     - Generator
+     - Nearest kit cell (um2)
+   * - INV_X4
+     - Y = !A
+     - 6
+     - 14.515
+     - 8
+     - lclayout, 4 fingers
+     - sg13g2_inv_4 (10.886)
+   * - TAP
+     - NWell and substrate ties, also the endcap
+     - 2
+     - 4.838
+     - 0
+     - klayout.db
+     - none
+   * - FILL1
+     - filler
+     - 1
+     - 2.419
+     - 0
+     - klayout.db
+     - sg13g2_fill_1 (1.814)
+   * - FILL2
+     - filler
+     - 2
+     - 4.838
+     - 0
+     - klayout.db
+     - sg13g2_fill_2 (3.629)
+
+The areas are the ``CELL.area_um2`` figures of ``signoff run``. lclayout places and routes INV_X4 in about 2 s. TAP and the fillers carry no devices, so they are drawn with klayout.db from the template alone.

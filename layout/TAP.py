@@ -1,0 +1,28 @@
+# TAP well and substrate ties
+
+from dp12t import template as t
+
+GENERATOR = "klayout.db"
+
+
+def draw(layout):
+    width = 2 * t.SITE_WIDTH
+    cell = layout.create_cell("TAP")
+    t.draw_frame(cell, width)
+
+    left = t.DIFFUSION_TO_SIDE
+    right = width - t.DIFFUSION_TO_SIDE
+
+    # Place one contact a tie, on a site edge, because the rows above and below
+    # share the tie band and may be shifted by any number of sites.
+    centre = width // 2
+
+    # N+ tie under VDD, below the flipped row's pSD
+    t.box(cell, t.ACTIV, left, t.NTIE_BAND[0], right, t.NTIE_BAND[1])
+    t.draw_contact(cell, centre, sum(t.NTIE_BAND) // 2)
+
+    # P+ tie under VSS in its own pSD patch
+    t.box(cell, t.ACTIV, left, t.PTIE_BAND[0], right, t.PTIE_BAND[1])
+    t.box(cell, t.PSD, -t.PSD_SIDE, t.PTIE_PSD_BAND[0], width + t.PSD_SIDE, t.PTIE_PSD_BAND[1])
+    t.draw_contact(cell, centre, sum(t.PTIE_BAND) // 2)
+    return cell
