@@ -11,7 +11,9 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/dp12t_site.lef build/lef/dp12t_tracks.tcl
 TECH := build/tech/dp12t_lclayout.py
 
-.PHONY: all venv views test unit signoff update-views clean
+ADDERS := FA_X2 FAI_X2
+
+.PHONY: all venv views test unit proof signoff update-views clean
 .DELETE_ON_ERROR:
 
 all: views
@@ -55,11 +57,17 @@ update-views: views
 unit: views
 	$(PYTHON) -m pytest tests -q -rxs
 
+# mirror adder proofs on the hand CDL
+proof: $(VENV)/.installed
+	$(PYTHON) -m dp12t.proof cells/FA_X2.cdl FA_X2
+	$(PYTHON) -m dp12t.proof cells/FAI_X2.cdl FAI_X2
+
 signoff: views
 	$(SIGNOFF) run signoff/dp12t.toml
 
 test: views
 	$(MAKE) unit
+	$(MAKE) proof
 	$(MAKE) signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending

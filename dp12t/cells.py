@@ -17,9 +17,53 @@ class Cell:
     note: str = ""
 
 
+KIT_ADDER = "sg13g2_and2_1, two sg13g2_xor2_1 and sg13g2_a21o_1, as Yosys maps a full adder"
+MAJORITY = "(A&B)|(CI&(A|B))"
+
 CELLS = {
     cell.name: cell
     for cell in (
+        Cell(
+            name="FA_X2",
+            inputs=("A", "B", "CI"),
+            outputs=("CO", "S"),
+            functions={"CO": MAJORITY, "S": "A^B^CI"},
+            drive=2,
+            generator="lclayout",
+            kit_cell=KIT_ADDER,
+            kit_area_um2=50.8032,
+        ),
+        Cell(
+            name="FAI_X2",
+            inputs=("A", "B", "CI"),
+            outputs=("CON", "SN"),
+            functions={"CON": f"!({MAJORITY})", "SN": "!(A^B^CI)"},
+            drive=2,
+            generator="lclayout",
+            kit_cell=KIT_ADDER,
+            kit_area_um2=50.8032,
+        ),
+        Cell(
+            name="MUX2_X4",
+            inputs=("D0", "D1", "S"),
+            outputs=("X",),
+            functions={"X": "(S&D1)|(!S&D0)"},
+            drive=4,
+            generator="lclayout",
+            kit_cell="sg13g2_mux2_2",
+            kit_area_um2=19.9584,
+        ),
+        Cell(
+            name="EINV_X4",
+            inputs=("A", "EN"),
+            outputs=("ZN",),
+            functions={"ZN": "!A"},
+            three_state={"ZN": "!EN"},
+            drive=4,
+            generator="lclayout",
+            kit_cell="sg13g2_einvn_4",
+            kit_area_um2=23.5872,
+        ),
         Cell(
             name="INV_X4",
             inputs=("A",),
@@ -66,3 +110,10 @@ def pin_direction(cell, pin):
     if pin in cell.outputs:
         return "OUTPUT TRISTATE" if pin in cell.three_state else "OUTPUT"
     raise KeyError(f"{cell.name} has no pin {pin}")
+
+
+def drawn(root):
+    """Return the cells that have a generator source under root/layout."""
+    import os
+
+    return [name for name in CELLS if os.path.exists(os.path.join(root, "layout", f"{name}.py"))]

@@ -7,7 +7,7 @@ import pytest
 from dp12t import cells, fingers
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-LCLAYOUT_CELLS = [name for name, cell in cells.CELLS.items() if cell.generator == "lclayout"]
+LCLAYOUT_CELLS = [name for name in cells.drawn(ROOT) if cells.CELLS[name].generator == "lclayout"]
 
 
 def source(name):

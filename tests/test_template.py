@@ -8,7 +8,7 @@ from dp12t import cells, template as t, template_check
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
-@pytest.mark.parametrize("name", sorted(cells.CELLS))
+@pytest.mark.parametrize("name", sorted(cells.drawn(ROOT)))
 def test_built_cell_keeps_template(name):
     path = os.path.join(ROOT, "build", "gds", f"{name}.gds")
     faults = template_check.check_cell(path, name)
