@@ -6,14 +6,14 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-CELLS := INV_X4 TAP FILL1 FILL2
+CELLS := FA_X2 FAI_X2 INV_X4 TAP FILL1 FILL2
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/dp12t_site.lef build/lef/dp12t_tracks.tcl
 TECH := build/tech/dp12t_lclayout.py
 
 ADDERS := FA_X2 FAI_X2
 
-.PHONY: all venv views test unit proof signoff update-views clean
+.PHONY: all venv views extracted test unit proof signoff update-views clean
 .DELETE_ON_ERROR:
 
 all: views
@@ -32,7 +32,7 @@ $(TECH): tech/make_tech.py dp12t/template.py $(VENV)/.installed
 	$(PYTHON) tech/make_tech.py --output $@
 
 # layouts; lclayout cells read the committed technology file
-build/gds/%.gds: layout/%.py layout/generate.py dp12t/template.py dp12t/finish.py tech/dp12t_lclayout.py $(VENV)/.installed
+build/gds/%.gds: layout/%.py layout/generate.py dp12t/template.py dp12t/finish.py dp12t/draw.py tech/dp12t_lclayout.py $(VENV)/.installed
 	$(PYTHON) layout/generate.py $* --output $@
 
 # LEF abstracts from the finished GDS
@@ -57,10 +57,16 @@ update-views: views
 unit: views
 	$(PYTHON) -m pytest tests -q -rxs
 
-# mirror adder proofs on the hand CDL
-proof: $(VENV)/.installed
-	$(PYTHON) -m dp12t.proof cells/FA_X2.cdl FA_X2
-	$(PYTHON) -m dp12t.proof cells/FAI_X2.cdl FAI_X2
+# netlists that signoff simulates, for the proofs and the characteriser
+extracted: views
+	$(SIGNOFF) extract signoff/dp12t.toml $(CELLS)
+
+# mirror adder proofs on the hand CDL and on the extracted netlists
+proof: extracted
+	for cell in $(ADDERS); do \
+	  $(PYTHON) -m dp12t.proof cells/$$cell.cdl $$cell && \
+	  $(PYTHON) -m dp12t.proof build/extracted/$$cell.spice $$cell || exit 1; \
+	done
 
 signoff: views
 	$(SIGNOFF) run signoff/dp12t.toml

@@ -26,7 +26,7 @@ The plan was reviewed before any design work. Each finding below keeps the numbe
      - lclayout's default placer does not finish FA_X2, and its other placements cannot be contacted.
      - high
      - Every placement is committed in its generator source, and CI never searches. The layout step fails if lclayout does not finish.
-     - ``layout/generate.py`` prints lclayout's time for each cell in CI. The INV_X4 placement is committed. FA_X2 and FAI_X2 follow in step 2 of the plan.
+     - ``layout/generate.py`` prints lclayout's time for each cell in CI, and INV_X4's placement is committed. lclayout did not route FA_X2 or FAI_X2 within 50 to 200 iterations (doc/template.rst, Full adders), so both are drawn with klayout.db and no placement search runs at all. The ``goals`` check holds FA_X2 to 50.8032 um2.
    * - 4
      - Alternating FA_X2 and FAI_X2 computed wrong carries.
      - high
@@ -36,7 +36,7 @@ The plan was reviewed before any design work. Each finding below keeps the numbe
      - FAI_X2 sized to FA_X2's output strength was larger than two kit adders.
      - high
      - FAI_X2 has FA_X2's stage sizes without the output inverters.
-     - Step 2 (FAI_X2's area) and step 8 (ripple adder area).
+     - FAI_X2 keeps FA_X2's stage sizes (cells/FAI_X2.cdl) at 15 sites and 36.288 um2, the ``FAI_X2.area_um2`` figure of ``signoff run``. The ripple adder's area follows in step 8.
    * - 6
      - The block configuration could not replace the platform's site and tie cells.
      - high
@@ -61,7 +61,7 @@ The plan was reviewed before any design work. Each finding below keeps the numbe
      - The FA_X2 area goal was below the kit's own area.
      - medium
      - The goal is 50.8032 um2.
-     - The goals check of ``signoff run``, open until FA_X2 is drawn (step 2).
+     - The goals check of ``signoff run``: FA_X2 is 48.384 um2, 0.952 of the kit's adder.
    * - 11
      - OpenROAD's tap distance is half the pitch, and a cell at a row end had pSD 0.105 um from its diffusion.
      - medium
@@ -81,4 +81,4 @@ The plan was reviewed before any design work. Each finding below keeps the numbe
      - lclayout reads every kit transistor as PMOS and has no input for pin positions.
      - high
      - Layout netlists name devices ``nmos`` and ``pmos``, and the finishing step draws pin bars that two Metal2 tracks reach.
-     - ``tests/test_fingers.py`` loads each layout netlist as lclayout does and compares its NMOS and PMOS counts and sizes with the CDL. The lef check of ``signoff run`` judges the pins.
+     - ``tests/test_fingers.py`` loads each layout netlist as lclayout does and compares its NMOS and PMOS counts and sizes with the CDL, for INV_X4 and for the netlists that FA_X2's and FAI_X2's drawings write. The lvs and lef checks of ``signoff run`` judge the devices and pins.

@@ -37,8 +37,8 @@ The values below are the ones the generators draw. They are defined once, in ``d
      - y = 0.50 to 1.86
      - lclayout aligns NMOS to the bottom of the band (``transistor_offset_y``). The top keeps pSD.j (0.30 um to pSD) and NW.d (0.31 um to NWell).
    * - PMOS diffusion band
-     - y = 2.96 to 4.54
-     - lclayout aligns PMOS to 0.50 um below the VDD rail's centre. pSD encloses it by pSD.c (0.18 um) and NWell by NW.c (0.31 um).
+     - y = 2.96 to 4.56
+     - Holds the 1.60 um carry PMOS of the adders. lclayout ends its PMOS at 4.54 um, 0.50 um below the VDD rail's centre. pSD encloses the band by pSD.c (0.18 um) and NWell by NW.c (0.31 um).
    * - NWell
      - y = 2.40 to 5.43, 0.24 um beyond both sides
      - Ends 0.39 um above the VDD rail, so the N+ tie under the rail has NW.e (0.24 um) in a lone TAP. The side extension gives the same enclosure at a row end.
@@ -67,7 +67,7 @@ The values below are the ones the generators draw. They are defined once, in ``d
 Changes from the plan
 ---------------------
 
-The PMOS band ends at 4.54 um, not 4.56 um, because lclayout keeps PMOS as far from the VDD rail's centre as NMOS is from the VSS rail's centre. The pSD patch of the substrate tie is 0.18 um around its Activ, the kit's pSD.c1 of 0.03 um, where the plan gave no value. TAP takes one contact a tie instead of a row of them, for the abutment reason in the table.
+The pSD patch of the substrate tie is 0.18 um around its Activ, the kit's pSD.c1 of 0.03 um, where the plan gave no value. TAP takes one contact a tie instead of a row of them, for the abutment reason in the table.
 
 Generators
 ----------
@@ -91,6 +91,20 @@ Cells
      - Transistors
      - Generator
      - Nearest kit cell (um2)
+   * - FA_X2
+     - CO = MAJ(A, B, CI), S = A ^ B ^ CI
+     - 20
+     - 48.384
+     - 32 (28 transistors, inverters of 2 fingers)
+     - klayout.db
+     - sg13g2_and2_1, two sg13g2_xor2_1 and sg13g2_a21o_1 (50.803)
+   * - FAI_X2
+     - CON = !MAJ(A, B, CI), SN = !(A ^ B ^ CI)
+     - 15
+     - 36.288
+     - 24
+     - klayout.db
+     - as FA_X2 (50.803)
    * - INV_X4
      - Y = !A
      - 6
@@ -121,3 +135,71 @@ Cells
      - sg13g2_fill_2 (3.629)
 
 The areas are the ``CELL.area_um2`` figures of ``signoff run``. lclayout places and routes INV_X4 in about 2 s. TAP and the fillers carry no devices, so they are drawn with klayout.db from the template alone.
+
+Full adders
+-----------
+
+FA_X2 and FAI_X2 are drawn with klayout.db from the transistor rows and wiring helpers in ``dp12t/draw.py``. Each cell has two diffusion strips. The left strip holds the carry stage in the order B A CI A B, with the CON drain between CI and the second A, and the right strip holds the sum stage in the order CI B A CON A B CI. FA_X2 adds the CO inverter at the left end of the left strip and the S inverter at the right end of the right strip. The break between the strips costs one gate pitch, so FA_X2 takes 20 sites where the plan's single strip would take 19.
+
+A, B and CI are horizontal Metal1 buses between the diffusions that contact every gate of their net. Over the carry stage the 1.20 um NMOS and 1.60 um PMOS leave room for gate contact centres between 1.92 and 2.74 um only, so the buses run at 1.96, 2.30 and 2.64 um there and step up over the break to the signal tracks at 2.10, 2.52 and 2.94 um. The buses span both stages, so no Metal1 strap can join the N and P drains of CON or SN inside them. In FA_X2 the N drain reaches the CO inverter's gate from below and the P drain reaches it from above, and the gate poly, widened between the two contacts, joins them. The S inverter's gate joins the SN drains in the same way. This puts about six squares of gate poly and two gate contacts between the N and P drains of CON and of SN, which an extraction without resistance leaves out. In FAI_X2, Metal1 straps just beyond the ends of the diffusion join CON at the left and SN at the right. Neither cell has Metal2.
+
+The PMOS of both cells end at 4.56 um, the top of the template's band, because the 1.60 um carry PMOS needs the whole band. The lclayout cells end theirs at 4.54 um, and the two abut cleanly.
+
+Every pin reaches two Metal2 tracks that no other pin of its cell uses. The tracks are numbered from the left, as in ``PINS``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pin
+     - Track y (um)
+     - Metal2 tracks
+   * - FA_X2
+     - A, B, CI
+     - 2.52, 2.94, 2.10
+     - 12-13, 14-15, 10-11
+   * - FA_X2
+     - CO, S
+     - 2.52, 2.52
+     - 0-1, 18-19
+   * - FAI_X2
+     - A, B, CI
+     - 2.52, 2.94, 2.10
+     - 9-10, 11-12, 7-8
+   * - FAI_X2
+     - CON, SN
+     - 1.26, 1.26
+     - 0-1, 13-14
+
+lclayout was tried first, with the committed technology file and ``PYTHONHASHSEED=0``, on the aligned trail B A CI A B CI B A CON A B CI CON CON SN SN for FA_X2 and on the same trail without the four inverter columns for FAI_X2. No run routed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Signal router
+     - Iterations
+     - Time
+     - Result
+   * - FA_X2
+     - Dijkstra
+     - 50
+     - about 35 s
+     - no route within the iterations
+   * - FA_X2
+     - Dijkstra
+     - 200
+     - 125 s
+     - no route within the iterations
+   * - FA_X2
+     - approximate Steiner
+     - 50
+     - 125 s
+     - no route within the iterations
+   * - FAI_X2
+     - Dijkstra
+     - 100
+     - 45 s
+     - no route within the iterations
+
+In that trail the CON drain sits inside the span of the A, B and CI gates, and the SN drain inside the span of A, B and CI in the sum stage. Any Metal1 strap from an N drain to its P drain therefore cuts every input wire, while lclayout's grid gives the inputs only the tracks at 2.10 and 2.52 um over the carry stage. A 200-iteration run also takes too much of the 3 minutes that CI gives all layouts, so the cells are drawn instead.

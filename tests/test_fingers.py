@@ -7,7 +7,6 @@ import pytest
 from dp12t import cells, fingers
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-LCLAYOUT_CELLS = [name for name in cells.drawn(ROOT) if cells.CELLS[name].generator == "lclayout"]
 
 
 def source(name):
@@ -17,7 +16,11 @@ def source(name):
     return module
 
 
-@pytest.mark.parametrize("name", LCLAYOUT_CELLS)
+def with_layout_netlist():
+    return [name for name in cells.drawn(ROOT) if hasattr(source(name), "NETLIST")]
+
+
+@pytest.mark.parametrize("name", with_layout_netlist())
 def test_layout_netlist_matches_cdl(name):
     schematic = fingers.schematic_fingers(os.path.join(ROOT, "cells", f"{name}.cdl"), name)
     layout = fingers.layout_fingers(source(name).NETLIST, name)
