@@ -105,6 +105,20 @@ Cells
      - 24
      - klayout.db
      - as FA_X2 (50.803)
+   * - MUX2_X4
+     - X = S ? D1 : D0
+     - 12
+     - 29.030
+     - 18
+     - klayout.db
+     - sg13g2_mux2_2 (19.958)
+   * - EINV_X4
+     - ZN = !A while EN is high, floating while EN is low
+     - 14
+     - 33.869
+     - 26
+     - klayout.db
+     - sg13g2_einvn_4 (23.587)
    * - INV_X4
      - Y = !A
      - 6
@@ -203,3 +217,89 @@ lclayout was tried first, with the committed technology file and ``PYTHONHASHSEE
      - no route within the iterations
 
 In that trail the CON drain sits inside the span of the A, B and CI gates, and the SN drain inside the span of A, B and CI in the sum stage. Any Metal1 strap from an N drain to its P drain therefore cuts every input wire, while lclayout's grid gives the inputs only the tracks at 2.10 and 2.52 um over the carry stage. A 200-iteration run also takes too much of the 3 minutes that CI gives all layouts, so the cells are drawn instead.
+
+MUX2_X4 and EINV_X4
+-------------------
+
+MUX2_X4 and EINV_X4 are drawn with klayout.db. Each generator source keeps its layout netlist and its finger order in lclayout's placement form, and the drawing reads the finger widths and the gate columns from them. Gates sit 0.51 um apart across a contacted node and 0.31 um apart across a stack node, which needs no contact, and an empty column is a diffusion break. The source then passes its raw cell to the finishing step in ``dp12t/finish.py``, so the rails, wells, outline and pin bars are drawn and checked as for an lclayout cell. Neither cell has Metal2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Sites
+     - Area (um2)
+     - Transistors
+     - Output stage, NMOS/PMOS (um)
+   * - MUX2_X4
+     - 12
+     - 29.030
+     - 18
+     - inverter, 4 fingers of 0.74/1.12
+   * - EINV_X4
+     - 14
+     - 33.869
+     - 26
+     - 6 stacks of two a side, fingers of 0.99/1.50
+
+MUX2_X4 inverts S in the cell. Two clocked inverters drive the shared node XN, one passing D0 while S is low and one passing D1 while S is high, and a four-finger inverter drives X. Each data input then loads one gate pair and reaches X in two stages, with the 18 transistors of the kit's sg13g2_mux2_2.
+
+An AOI22 with the dual pull-up needs as many transistors. In every unbroken finger order, though, either its XN drains fall on different columns in the two rows, and the strap between them passes a data gate that is then left with no room for a contact, or an internal node lands at both ends of a row.
+
+The clocked inverters use the widths of the kit's ``_1`` inverter, 0.74/1.12 um a device, close to the 0.74/1.00 um of the kit's mux2 cells. Before extraction, with 40 fF on X, devices of 1.00/1.50 um cut the D0 to X delay by about 11 %, but they add a third to the D0 load and leave the gap between the rows too short for the select crossover.
+
+In that crossover S changes columns in poly and SN in Metal1 through the middle column. The mux stage ends in XN on both sides, so the select inverter and the output fingers stand on diffusion of their own, and the break beside the output carries the XN riser clear of every gate contact.
+
+EINV_X4 makes ENB with an inverter of 0.74/1.12 um. Each side has six stacks of two, with the enable device on the rail and the A device on ZN.
+
+The pull-up conducts only while A is low and the pull-down only while A is high, so ZN is never driven from both rails. While EN switches, skew between EN and ENB only shifts the moment the network that A selects starts or stops conducting, and A still holds the other one off. With EN low both enable devices are off and ZN floats as a true three-state output. On the side whose A device is off as well, two off devices in series hold the leakage down.
+
+A sits next to ZN, as in the kit's einvn cells, because the enable device then holds the stack node at the rail when A switches, and only ZN has to move.
+
+A stack of two needs twice the width for the strength of one device, so X4 asks 5.92 um of NMOS and 8.96 um of PMOS a device. Six fingers of 0.99/1.50 um give 5.94/9.00 um in 12 gate columns, where fingers of 0.74/1.12 um would take 16. The NMOS stops at 0.99 um because 1.00 um lifts the EN contacts to 0.17 um from the A pin bar. On the extracted netlist at tt, with 60 fF on the output, ZN falls as fast as the output of INV_X4 and rises about 12 % slower.
+
+D0 and S share Metal2 track 2 at different heights. Every other pin has Metal2 tracks of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pin
+     - Track y (um)
+     - Metal2 tracks
+   * - MUX2_X4
+     - D0, S, D1, X
+     - 2.10, 2.94, 2.94, 2.52
+     - 1-2, 2-3, 5-6, 8-10
+   * - EINV_X4
+     - A, EN, ZN
+     - 2.10, 1.68, 3.36
+     - 2-4, 9-11, 5-7
+
+lclayout was tried first, with the committed technology file, ``PYTHONHASHSEED=0`` and 50 router iterations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Placements
+     - Routed
+     - Time a run
+     - Result
+   * - MUX2_X4, clocked inverters of 0.74/1.12 um
+     - 30
+     - 18
+     - 6 to 20 s
+     - no pin bars for D0, D1 and S together
+   * - MUX2_X4, clocked inverters of 1.00/1.50 um
+     - 5
+     - 0
+     - 19 to 28 s
+     - no route within the iterations
+   * - EINV_X4
+     - 1
+     - 0
+     - 35 s
+     - no route within the iterations
+
+In every routed MUX2_X4 the gate contacts of D0, D1 and S sat among the wires between the rows, and no Metal1 track beside them had a free span of two Metal2 tracks, so the finishing step could place a bar for at most one of the three. Empty columns beside the inputs did not change that. EINV_X4 puts the ZN straps, the EN, A and ENB wires and six split enable columns into the same gap, and lclayout's uniform 0.51 um gate pitch would also make its rows 1.2 um longer than the drawn ones.

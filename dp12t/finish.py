@@ -75,7 +75,8 @@ def finish(raw_path, name, pins):
 
     # draw each signal pin's bar on its track
     metal = region(raw, source, t.METAL1).merged().transformed(move)
-    rails = region(layout, cell, t.METAL1_PIN)
+    half = t.RAIL_WIDTH // 2
+    rails = db.Region(db.Box(0, -half, width, half)) + db.Region(db.Box(0, t.ROW_HEIGHT - half, width, t.ROW_HEIGHT + half))
     raw_pins = labelled_pins(raw, source)
     for pin, (pin_track, first_m2, last_m2) in pins.items():
         if pin not in raw_pins or raw_pins[pin].is_empty():
