@@ -1,4 +1,7 @@
 # klayout.db transistor rows and wiring
+import os
+import re
+import tempfile
 from collections import namedtuple
 
 import klayout.db as db
@@ -154,3 +157,150 @@ def layout_netlist(name, ports, strips):
             )
     lines.append(".ENDS")
     return "\n".join(lines) + "\n"
+
+
+CONTACT_IN_ACTIV = t.CONT_SIZE // 2 + t.CONT_IN_ACTIV
+
+
+class PlacedRows:
+    """Fingers drawn from a layout netlist and a placement in lclayout's form.
+
+    Gates sit a gate pitch apart across a contacted node and tight_pitch apart
+    across a stack node, which needs no contact. An empty column breaks the
+    diffusion.
+    """
+
+    def __init__(self, name, netlist, placement, pins, first_gate, n_contact, p_contact, tight_pitch=310):
+        self.name = name
+        self.netlist = netlist
+        self.placement = placement
+        self.pins = pins
+        self.first_gate = first_gate
+        self.n_contact = n_contact
+        self.p_contact = p_contact
+        self.tight_pitch = tight_pitch
+        self.nmos_bottom = t.NMOS_BAND[0]
+        self.pmos_top = t.PMOS_BAND[1]
+
+    def finger_widths(self):
+        """Return the channel width in nm of every finger, by lclayout's device name."""
+        widths = {}
+        for line in self.netlist.splitlines():
+            match = re.match(r"M(\w+) .* W=([\d.]+)u", line)
+            if match:
+                widths[match.group(1)] = t.um(float(match.group(2)))
+        return widths
+
+    def internal_nets(self):
+        """Return the stack nodes: nets that only join two fingers in one diffusion, so need no contact."""
+        count = {}
+        for left, _, right in self.placement["transistor_nets"].values():
+            for net in (left, right):
+                count[net] = count.get(net, 0) + 1
+        gates = {gate for _, gate, _ in self.placement["transistor_nets"].values()}
+        ports = set(self.netlist.splitlines()[0].split()[2:])
+        return {net for net, times in count.items() if times == 2 and net not in gates | ports}
+
+    def column_positions(self):
+        """Return the fingers of every column and its gate centre x."""
+        nets = self.placement["transistor_nets"]
+        by_column = {}
+        for name, (column, row) in self.placement["transistor_locations"].items():
+            by_column.setdefault(column, {})[row] = name
+        stack_nodes = self.internal_nets()
+
+        # close up across a stack node in both rows, break the diffusion at an empty column
+        x = self.first_gate
+        positions = {}
+        previous = None
+        for column in range(max(by_column) + 1):
+            if column not in by_column:
+                previous = None
+                continue
+            if previous is not None:
+                shared = [nets[by_column[previous][row]][2] for row in (0, 1)]
+                x += self.tight_pitch if all(net in stack_nodes for net in shared) else GATE_PITCH
+            elif positions:
+                x += 2 * STRIP_END + STRIP_SPACE
+            positions[column] = x
+            previous = column
+        return by_column, positions
+
+    def finger_span(self, row, width):
+        if row == 0:
+            return self.nmos_bottom, self.nmos_bottom + width
+        return self.pmos_top - width, self.pmos_top
+
+    def contact_height(self, row, bottom, top):
+        if row == 0:
+            return min(self.n_contact, top - CONTACT_IN_ACTIV)
+        return max(self.p_contact, bottom + CONTACT_IN_ACTIV)
+
+    def draw_devices(self, cell):
+        """Draw the diffusion and its contacts; return the gate x of every column and the contact heights."""
+        widths = self.finger_widths()
+        nets = self.placement["transistor_nets"]
+        by_column, positions = self.column_positions()
+        stack_nodes = self.internal_nets()
+        columns = sorted(positions)
+        heights = {}
+        for row in (0, 1):
+            island = []
+            for index, column in enumerate(columns):
+                island.append((positions[column], by_column[column][row]))
+                if index + 1 < len(columns) and columns[index + 1] == column + 1:
+                    continue
+
+                # draw one diffusion island finger by finger
+                for position, (x, finger) in enumerate(island):
+                    bottom, top = self.finger_span(row, widths[finger])
+                    left = x - STRIP_END if position == 0 else (island[position - 1][0] + x) // 2
+                    right = x + STRIP_END if position + 1 == len(island) else (island[position + 1][0] + x) // 2
+                    t.box(cell, t.ACTIV, left, bottom, right, top)
+
+                # contact every node but the stack nodes
+                nodes = [(island[0][0] - GATE_PITCH // 2, nets[island[0][1]][0], island[0][1])]
+                nodes += [(x + GATE_PITCH // 2, nets[finger][2], finger) for x, finger in island]
+                for x, net, finger in nodes:
+                    if net in stack_nodes:
+                        continue
+                    if net == "VSS":
+                        vss_tap(cell, x)
+                    elif net == "VDD":
+                        vdd_tap(cell, x)
+                    else:
+                        heights[(x, row)] = self.contact_height(row, *self.finger_span(row, widths[finger]))
+                        contact(cell, x, heights[(x, row)], along="y")
+                island = []
+        return positions, heights
+
+    def draw_gates(self, cell, positions, split):
+        """Draw each gate column from below the NMOS to above the PMOS, split columns in two."""
+        half = GATE_LENGTH // 2
+        bottom = self.nmos_bottom - GATE_END
+        top = self.pmos_top + GATE_END
+        for column, x in positions.items():
+            if column in split:
+                nmos_top, pmos_bottom = split[column]
+                t.box(cell, t.GATPOLY, x - half, bottom, x + half, nmos_top)
+                t.box(cell, t.GATPOLY, x - half, pmos_bottom, x + half, top)
+            else:
+                t.box(cell, t.GATPOLY, x - half, bottom, x + half, top)
+
+    def pin_spot(self, cell, name, x, y):
+        """Mark a pin's net for the finishing step, as lclayout does."""
+        half = WIRE // 2
+        t.box(cell, t.METAL1_PIN, x - half, y - half, x + half, y + half)
+        t.draw_label(cell, t.METAL1_TEXT, x, y, name)
+
+    def finish_into(self, layout, raw):
+        """Run the finishing step on the raw cell, for the frame, the pin bars and their checks."""
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, f"{self.name}.gds")
+            t.write(raw, path)
+            finished = finish.finish(path, self.name, self.pins)
+
+        # copy while the tuple still holds the finished layout
+        cell = layout.create_cell(self.name)
+        cell.copy_tree(finished[1])
+        return cell

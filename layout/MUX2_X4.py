@@ -1,9 +1,6 @@
 # MUX2_X4 generator source
-import os
-import re
-import tempfile
 
-from dp12t import draw as drawing, finish, template as t
+from dp12t import draw as drawing, template as t
 
 GENERATOR = "klayout.db"
 
@@ -70,10 +67,7 @@ FIRST_GATE = 530
 
 # row geometry, nm
 TIGHT_PITCH = 310
-NMOS_BOTTOM = t.NMOS_BAND[0]
-PMOS_TOP = t.PMOS_BAND[1]
 CONTACT_REACH = t.CONT_SIZE // 2 + drawing.PAD_END
-CONTACT_IN_ACTIV = t.CONT_SIZE // 2 + t.CONT_IN_ACTIV
 
 # signal contact heights, nm; a contact moves into a narrow finger
 N_CONTACT = 1040
@@ -89,150 +83,22 @@ XN_BRIDGE = 1680
 X_STRAP = 2520
 
 
-def finger_widths():
-    """Return the channel width in nm of every finger, by lclayout's device name."""
-    widths = {}
-    for line in NETLIST.splitlines():
-        match = re.match(r"M(\w+) .* W=([\d.]+)u", line)
-        if match:
-            widths[match.group(1)] = t.um(float(match.group(2)))
-    return widths
-
-
-def internal_nets():
-    """Return the stack nodes: nets that only join two fingers in one diffusion, so need no contact."""
-    count = {}
-    for left, _, right in PLACEMENT["transistor_nets"].values():
-        for net in (left, right):
-            count[net] = count.get(net, 0) + 1
-    gates = {gate for _, gate, _ in PLACEMENT["transistor_nets"].values()}
-    ports = set(NETLIST.splitlines()[0].split()[2:])
-    return {net for net, times in count.items() if times == 2 and net not in gates | ports}
-
-
-def column_positions():
-    """Return the fingers of every column and its gate centre x."""
-    nets = PLACEMENT["transistor_nets"]
-    by_column = {}
-    for name, (column, row) in PLACEMENT["transistor_locations"].items():
-        by_column.setdefault(column, {})[row] = name
-    stack_nodes = internal_nets()
-
-    # close up across a stack node in both rows, break the diffusion at an empty column
-    x = FIRST_GATE
-    positions = {}
-    previous = None
-    for column in range(max(by_column) + 1):
-        if column not in by_column:
-            previous = None
-            continue
-        if previous is not None:
-            shared = [nets[by_column[previous][row]][2] for row in (0, 1)]
-            x += TIGHT_PITCH if all(net in stack_nodes for net in shared) else drawing.GATE_PITCH
-        elif positions:
-            x += 2 * drawing.STRIP_END + drawing.STRIP_SPACE
-        positions[column] = x
-        previous = column
-    return by_column, positions
-
-
-def finger_span(row, width):
-    if row == 0:
-        return NMOS_BOTTOM, NMOS_BOTTOM + width
-    return PMOS_TOP - width, PMOS_TOP
-
-
-def contact_height(net, row, bottom, top):
-    if row == 0:
-        return min(N_CONTACT, top - CONTACT_IN_ACTIV)
-    return max(P_CONTACT, bottom + CONTACT_IN_ACTIV)
-
-
-def draw_devices(cell):
-    """Draw the diffusion and its contacts; return the gate x of every column and the contact heights."""
-    widths = finger_widths()
-    nets = PLACEMENT["transistor_nets"]
-    by_column, positions = column_positions()
-    stack_nodes = internal_nets()
-    columns = sorted(positions)
-    heights = {}
-    for row in (0, 1):
-        island = []
-        for index, column in enumerate(columns):
-            island.append((positions[column], by_column[column][row]))
-            if index + 1 < len(columns) and columns[index + 1] == column + 1:
-                continue
-
-            # draw one diffusion island finger by finger
-            for position, (x, finger) in enumerate(island):
-                bottom, top = finger_span(row, widths[finger])
-                left = x - drawing.STRIP_END if position == 0 else (island[position - 1][0] + x) // 2
-                right = x + drawing.STRIP_END if position + 1 == len(island) else (island[position + 1][0] + x) // 2
-                t.box(cell, t.ACTIV, left, bottom, right, top)
-
-            # contact every node but the stack nodes
-            nodes = [(island[0][0] - drawing.GATE_PITCH // 2, nets[island[0][1]][0], island[0][1])]
-            nodes += [(x + drawing.GATE_PITCH // 2, nets[finger][2], finger) for x, finger in island]
-            for x, net, finger in nodes:
-                if net in stack_nodes:
-                    continue
-                if net == "VSS":
-                    drawing.vss_tap(cell, x)
-                elif net == "VDD":
-                    drawing.vdd_tap(cell, x)
-                else:
-                    heights[(x, row)] = contact_height(net, row, *finger_span(row, widths[finger]))
-                    drawing.contact(cell, x, heights[(x, row)], along="y")
-            island = []
-    return positions, heights
-
-
-def draw_gates(cell, positions, split):
-    """Draw each gate column from below the NMOS to above the PMOS, split columns in two."""
-    half = drawing.GATE_LENGTH // 2
-    bottom = NMOS_BOTTOM - drawing.GATE_END
-    top = PMOS_TOP + drawing.GATE_END
-    for column, x in positions.items():
-        if column in split:
-            nmos_top, pmos_bottom = split[column]
-            t.box(cell, t.GATPOLY, x - half, bottom, x + half, nmos_top)
-            t.box(cell, t.GATPOLY, x - half, pmos_bottom, x + half, top)
-        else:
-            t.box(cell, t.GATPOLY, x - half, bottom, x + half, top)
-
-
-def pin_spot(cell, name, x, y):
-    """Mark a pin's net for the finishing step, as lclayout does."""
-    half = drawing.WIRE // 2
-    t.box(cell, t.METAL1_PIN, x - half, y - half, x + half, y + half)
-    t.draw_label(cell, t.METAL1_TEXT, x, y, name)
-
-
-def finish_into(layout, name, raw):
-    """Run the finishing step on the raw cell, for the frame, the pin bars and their checks."""
-    with tempfile.TemporaryDirectory() as folder:
-        path = os.path.join(folder, f"{name}.gds")
-        t.write(raw, path)
-        finished = finish.finish(path, name, PINS)
-
-    # copy while the tuple still holds the finished layout
-    cell = layout.create_cell(name)
-    cell.copy_tree(finished[1])
-    return cell
+ROWS = drawing.PlacedRows(name="MUX2_X4", netlist=NETLIST, placement=PLACEMENT, pins=PINS, first_gate=FIRST_GATE,
+                          n_contact=N_CONTACT, p_contact=P_CONTACT, tight_pitch=TIGHT_PITCH)
 
 
 def draw(layout):
     raw = t.new_layout()
     cell = raw.create_cell("MUX2_X4")
     t.draw_outline(cell, WIDTH_SITES * t.SITE_WIDTH)
-    positions, heights = draw_devices(cell)
+    positions, heights = ROWS.draw_devices(cell)
     half = drawing.GATE_LENGTH // 2
     node = drawing.GATE_PITCH // 2
     inverter, d0, g1, g2, d1 = (positions[column] for column in (0, 2, 3, 4, 5))
 
     # Cross the selects between columns g1 (SN under S) and g2 (S under SN):
     # S in poly, SN in Metal1 through the middle column.
-    draw_gates(cell, positions, {3: (SN_LOW, JOG - half), 4: (JOG + half, SN_HIGH)})
+    ROWS.draw_gates(cell, positions, {3: (SN_LOW, JOG - half), 4: (JOG + half, SN_HIGH)})
     t.box(cell, t.GATPOLY, g1 - half, JOG - drawing.WIRE // 2, g2 + half, JOG + drawing.WIRE // 2)
 
     # set the select pads off their columns, clear of the neighbouring gates
@@ -284,5 +150,5 @@ def draw(layout):
     # mark the pins for the finishing step
     spots = (("D0", d0_pad, D0_PAD), ("D1", d1_pad, S_HIGH), ("S", s_pad, S_HIGH), ("X", x_nodes[0], X_STRAP))
     for name, x, y in spots:
-        pin_spot(cell, name, x, y)
-    return finish_into(layout, "MUX2_X4", raw)
+        ROWS.pin_spot(cell, name, x, y)
+    return ROWS.finish_into(layout, raw)
