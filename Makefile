@@ -10,13 +10,17 @@ CELLS := FA_X2 FAI_X2 MUX2_X4 EINV_X4 INV_X4 TAP FILL1 FILL2
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/dp12t_site.lef build/lef/dp12t_tracks.tcl
 TECH := build/tech/dp12t_lclayout.py
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBS := build/lib/dp12t_tt_1p20V_25C.lib build/lib/dp12t_ss_1p08V_125C.lib
+VERILOG := $(CELLS:%=build/verilog/%.v)
+CHARACTERISER := dp12t/characterise.py dp12t/measure.py dp12t/ngspice.py dp12t/switches.py dp12t/logic.py dp12t/liberty.py dp12t/cells.py
 
 ADDERS := FA_X2 FAI_X2
 
-.PHONY: all venv views extracted test unit proof signoff update-views clean
+.PHONY: all venv views extracted models test unit proof signoff update-views clean
 .DELETE_ON_ERROR:
 
-all: views
+all: views models
 
 # Python packages
 $(VENV)/.installed: requirements.txt
@@ -50,16 +54,30 @@ build/lef/dp12t_tracks.tcl: dp12t/lef.py dp12t/template.py $(VENV)/.installed
 views: $(TECH) $(GDS) $(LEF)
 
 # copy rebuilt views over the committed ones
-update-views: views
+update-views: views models
 	cp $(LEF) lef/
 	cp $(TECH) tech/
+	cp $(LIBS) lib/
+	cp $(VERILOG) verilog/
 
-unit: views
+unit: views models
 	$(PYTHON) -m pytest tests -q -rxs
 
 # netlists that signoff simulates, for the proofs and the characteriser
-extracted: views
+$(EXTRACTED) &: $(GDS) $(CELLS:%=cells/%.cdl) signoff/dp12t.toml
 	$(SIGNOFF) extract signoff/dp12t.toml $(CELLS)
+
+extracted: $(EXTRACTED)
+
+# Liberty at tt and ss from ngspice runs on the extracted netlists
+$(LIBS) &: $(EXTRACTED) $(CELLS:%=build/lef/%.lef) $(CHARACTERISER) signoff/dp12t.limits.toml $(VENV)/.installed
+	PYTHONPATH=. $(PYTHON) -m dp12t.characterise $(CELLS) --output build/lib
+
+# Verilog models with path delays from the tt Liberty
+$(VERILOG) &: build/lib/dp12t_tt_1p20V_25C.lib dp12t/verilog.py dp12t/logic.py dp12t/cells.py
+	PYTHONPATH=. $(PYTHON) -m dp12t.verilog $(CELLS) --lib build/lib/dp12t_tt_1p20V_25C.lib --output build/verilog
+
+models: $(LIBS) $(VERILOG)
 
 # mirror adder proofs on the hand CDL and on the extracted netlists
 proof: extracted
@@ -68,7 +86,7 @@ proof: extracted
 	  $(PYTHON) -m dp12t.proof build/extracted/$$cell.spice $$cell || exit 1; \
 	done
 
-signoff: views
+signoff: views models
 	$(SIGNOFF) run signoff/dp12t.toml
 
 test: views
@@ -79,4 +97,4 @@ test: views
 	@cat signoff/pending
 
 clean:
-	rm -rf build/gds build/lef build/tech build/lclayout build/signoff build/extracted
+	rm -rf build/gds build/lef build/tech build/lclayout build/signoff build/extracted build/characterise build/lib build/verilog

@@ -51,7 +51,7 @@ The plan was reviewed before any design work. Each finding below keeps the numbe
      - Characterisation did not fit its CI budget.
      - high
      - One ngspice process an arc, arcs in parallel, no repeated side states.
-     - Step 4 (characterisation time printed in CI).
+     - ``dp12t.characterise`` prints its ngspice time per cell and corner in CI and scales the total to 2 cores. For the five central cells at tt and ss this was 670 s of ngspice time, 88 s of wall time on 8 workers and about 335 s on 2 cores, 28 % of the 20 minutes (``make test``, 8 cores).
    * - 9
      - The carry ratio had no margin at the planned sizes.
      - medium

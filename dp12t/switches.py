@@ -1,0 +1,199 @@
+# Extracted netlist at switch level
+import re
+from dataclasses import dataclass, field
+
+MOS = re.compile(r"sg13_(?:lv|hv)_(nmos|pmos)$", re.I)
+# resistors above this are leakage paths that Magic adds, never wires
+OPEN_OHMS = 1e6
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+class NetlistError(Exception):
+    pass
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?\w*", text.strip().lower())
+    if not match:
+        raise NetlistError(f"{text!r} is no number")
+    return float(match[1]) * SCALE.get(match[2] or "", 1.0)
+
+
+@dataclass
+class Transistor:
+    name: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+
+
+@dataclass
+class Netlist:
+    name: str
+    ports: list
+    transistors: list = field(default_factory=list)
+    wires: list = field(default_factory=list)
+
+
+def lines_of(text):
+    joined = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not joined:
+                raise NetlistError("a continuation line comes first")
+            joined[-1] += " " + stripped[1:]
+        else:
+            joined.append(stripped)
+    return joined
+
+
+def read(path, cell):
+    """Read the .subckt of cell from a flat extracted netlist."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise NetlistError(f"cannot read the netlist of {cell}: {error}") from None
+    netlist, inside = None, False
+    for line in lines_of(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            if len(words) < 2:
+                raise NetlistError(f"{path}: .subckt without a name")
+            if words[1] == cell:
+                netlist, inside = Netlist(cell, words[2:]), True
+            continue
+        if head == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        if head[0] in "xm":
+            model = next((word for word in words[1:] if MOS.match(word)), None)
+            if model is None:
+                raise NetlistError(f"{path}: {words[0]} is no kit transistor, so the cell cannot be read at switch level")
+            at = words.index(model)
+            if at < 5:
+                raise NetlistError(f"{path}: {words[0]} has too few nodes")
+            kind = MOS.match(model)[1].lower()
+            netlist.transistors.append(Transistor(words[0], kind, words[1], words[2], words[3]))
+        elif head[0] == "r":
+            if len(words) < 4:
+                raise NetlistError(f"{path}: resistor {words[0]} has no value")
+            if spice_number(words[3]) < OPEN_OHMS:
+                netlist.wires.append((words[1], words[2]))
+        elif head[0] in "cd":
+            continue
+        else:
+            raise NetlistError(f"{path}: cannot read {line[:60]!r}")
+    if netlist is None:
+        raise NetlistError(f"{path} has no .subckt {cell}")
+    return netlist
+
+
+class Groups:
+    def __init__(self):
+        self.parent = {}
+
+    def find(self, node):
+        self.parent.setdefault(node, node)
+        while self.parent[node] != node:
+            self.parent[node] = self.parent[self.parent[node]]
+            node = self.parent[node]
+        return node
+
+    def join(self, one, other):
+        self.parent[self.find(one)] = self.find(other)
+
+
+def conducts(transistor, gate):
+    if gate not in (0, 1):
+        return None
+    return gate == (1 if transistor.kind == "nmos" else 0)
+
+
+def levels(netlist, fixed):
+    """Settle every node at switch level: 0, 1, 'z' (floating) or 'x' (fight or unknown gate).
+
+    Rails and inputs are sources, so no group is joined through them."""
+    values = {node: "x" for transistor in netlist.transistors for node in (transistor.drain, transistor.source, transistor.gate)}
+    values.update({node: "x" for pair in netlist.wires for node in pair})
+    values.update(fixed)
+    for _ in range(2 * len(values) + 2):
+        sure, maybe = Groups(), Groups()
+        sure_drives, maybe_drives = {}, {}
+        channels = [(one, other, True) for one, other in netlist.wires]
+        channels += [(transistor.drain, transistor.source, conducts(transistor, values[transistor.gate]))
+                     for transistor in netlist.transistors]
+        for one, other, on in channels:
+            if on is False:
+                continue
+            for groups, drives, taken in ((sure, sure_drives, on is True), (maybe, maybe_drives, True)):
+                if not taken:
+                    continue
+                if one in fixed and other in fixed:
+                    continue
+                if one in fixed or other in fixed:
+                    source, node = (one, other) if one in fixed else (other, one)
+                    drives.setdefault(node, set()).add(fixed[source])
+                else:
+                    groups.join(one, other)
+        sure_levels, maybe_levels = {}, {}
+        for drives, groups, merged in ((sure_drives, sure, sure_levels), (maybe_drives, maybe, maybe_levels)):
+            for node, found in drives.items():
+                merged.setdefault(groups.find(node), set()).update(found)
+        fresh = dict(values)
+        for node in values:
+            if node in fixed:
+                continue
+            certain = sure_levels.get(sure.find(node), set())
+            possible = maybe_levels.get(maybe.find(node), set())
+            if len(certain) == 1 and possible == certain:
+                fresh[node] = next(iter(certain))
+            elif not possible:
+                fresh[node] = "z"
+            else:
+                fresh[node] = "x"
+        if fresh == values:
+            return values
+        values = fresh
+    raise NetlistError(f"{netlist.name}: the switch-level levels do not settle")
+
+
+def paths(netlist, values, fixed, ends):
+    """Conducting transistors channel-connected to the given nodes, not passing through rails or inputs.
+
+    A conducting branch that ends at a floating node still loads the node it hangs on, so it counts."""
+    edges = [(transistor.name, transistor.drain, transistor.source) for transistor in netlist.transistors
+             if conducts(transistor, values.get(transistor.gate))]
+    edges += [(f"wire {one} {other}", one, other) for one, other in netlist.wires]
+    reached, frontier = set(ends), list(ends)
+    while frontier:
+        node = frontier.pop()
+        for _, one, other in edges:
+            for here, there in ((one, other), (other, one)):
+                if here == node and there not in reached:
+                    reached.add(there)
+                    if there not in fixed:
+                        frontier.append(there)
+    return frozenset(name for name, one, other in edges if one in reached and other in reached)
+
+
+def signature(netlist, inputs, moved, side, outputs, supplies):
+    """What decides the paths from moved to the outputs in one side state.
+
+    Two side states with equal signatures switch the same gates and outputs through the same
+    conducting transistors, with the same conducting branches hung on them, so one simulation serves both."""
+    fixed = dict(supplies) | side
+    before = levels(netlist, fixed | {moved: 0})
+    after = levels(netlist, fixed | {moved: 1})
+    gates = {transistor.gate for transistor in netlist.transistors}
+    ends = sorted(node for node in before if node not in fixed and node != moved and before[node] != after[node]
+                  and (node in gates or node in outputs))
+    moves = tuple((node, before[node], after[node]) for node in ends)
+    bounds = set(fixed) | {moved}
+    return moves, paths(netlist, before, bounds, ends), paths(netlist, after, bounds, ends)

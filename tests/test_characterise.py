@@ -1,0 +1,158 @@
+# Characteriser planning and failures
+import os
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dp12t import cells, characterise, logic, measure, ngspice, switches
+from dp12t.characterise import CharacteriseError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "characterise"
+LIMITS = ROOT / "signoff" / "dp12t.limits.toml"
+LEF = str(ROOT / "lef" / "{cell}.lef")
+RAILS = {"VDD": 1, "VSS": 0}
+
+
+def run(tmp_path, netlist, corners=("tt",), limits=LIMITS, names=("INV_X4",)):
+    return characterise.characterise(list(names), list(corners), limits, str(netlist), LEF, tmp_path / "runs", 2)
+
+
+# inputs that must stop the run
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match="no extracted netlist") as error:
+        run(tmp_path, tmp_path / "absent" / "{cell}.spice")
+    print(error.value)
+
+
+def test_wrong_kit_fails(tmp_path):
+    with pytest.raises(ngspice.NgspiceError, match="nokit") as error:
+        run(tmp_path, CASES / "INV_X4_ports.spice", limits=CASES / "nokit.limits.toml")
+    print(error.value)
+
+
+def test_unknown_corner_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match="no corner ff"):
+        run(tmp_path, CASES / "INV_X4_ports.spice", corners=("ff",))
+
+
+def test_ports_unlike_cell_table_fail(tmp_path):
+    with pytest.raises(CharacteriseError, match="ports") as error:
+        run(tmp_path, CASES / "INV_X4_ports.spice")
+    print(error.value)
+
+
+def test_unknown_device_fails(tmp_path):
+    with pytest.raises(switches.NetlistError, match="no kit transistor"):
+        run(tmp_path, CASES / "unknown_device.spice")
+
+
+def test_cell_missing_from_table_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match="not in the cell table"):
+        run(tmp_path, CASES / "INV_X4_ports.spice", names=("NAND9_X1",))
+
+
+def extracted():
+    path = ROOT / "build" / "extracted" / "INV_X4.spice"
+    assert path.is_file(), "build/extracted/INV_X4.spice is missing: run signoff extract signoff/dp12t.toml INV_X4"
+    return path
+
+
+def with_ngspice(monkeypatch, folder):
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    assert shutil.which("ngspice") == str(folder / "ngspice")
+
+
+def test_garbled_ngspice_output_fails(tmp_path, monkeypatch):
+    netlist = extracted()
+    with_ngspice(monkeypatch, CASES / "garbled")
+    with pytest.raises(CharacteriseError) as error:
+        run(tmp_path, netlist)
+    print(error.value)
+    assert isinstance(error.value.__cause__, measure.MeasureError)
+
+
+def test_ngspice_error_in_log_fails(tmp_path, monkeypatch):
+    netlist = extracted()
+    with_ngspice(monkeypatch, CASES / "failing")
+    with pytest.raises(CharacteriseError, match="valid modelname") as error:
+        run(tmp_path, netlist)
+    assert isinstance(error.value.__cause__, ngspice.NgspiceError)
+
+
+@pytest.mark.parametrize("line", ["Error: unknown subckt: xdut", "doAnalyses: TRAN:  Timestep too small; initial timepoint",
+                                  "tran simulation(s) aborted"])
+def test_log_errors_are_caught(line, tmp_path):
+    with pytest.raises(ngspice.NgspiceError):
+        ngspice.check_log(f"Circuit: * deck\n{line}\nngspice-45 done\n", tmp_path / "deck.log")
+
+
+# side states
+
+def signatures(path, cell, inputs, outputs, pin):
+    netlist = switches.read(path, cell)
+    others = [other for other in inputs if other != pin]
+    found = {}
+    for side in logic.states(others):
+        found.setdefault(switches.signature(netlist, inputs, pin, side, outputs, RAILS), []).append(side)
+    return list(found.values())
+
+
+def test_side_input_on_another_path_is_not_repeated():
+    groups = signatures(CASES / "two_inverters.spice", "TWO", ["A", "B"], ["Y", "Z"], "A")
+    print(groups)
+    assert groups == [[{"B": 0}, {"B": 1}]]
+
+
+def test_branch_hung_on_a_switching_node_is_repeated():
+    groups = signatures(CASES / "clocked_mux.spice", "CMUX", ["D0", "D1", "S"], ["X"], "D0")
+    print(groups)
+    selected = [group for group in groups if all(side["S"] == 0 for side in group)]
+    assert sorted(len(group) for group in selected) == [1, 1]
+
+
+def test_switch_levels_of_clocked_mux():
+    netlist = switches.read(CASES / "clocked_mux.spice", "CMUX")
+    levels = switches.levels(netlist, RAILS | {"D0": 1, "D1": 0, "S": 0})
+    assert (levels["SN"], levels["XN"], levels["X"], levels["X_1"]) == (1, 0, 1, 1)
+    assert levels["PS1"] == 0
+
+
+def test_plan_of_every_cell_with_inputs():
+    corner = ngspice.corners(LIMITS)["tt"]
+    for name, cell in cells.CELLS.items():
+        if not cell.inputs:
+            continue
+        logic.check_cell(cell)
+        for pin in cell.inputs:
+            others = [other for other in cell.inputs if other != pin]
+            moving = [side for side in logic.states(others) if any(characterise.toggles(cell, pin, side)[:2])]
+            print(f"{name} at {corner.name}: {pin} moves an output in {len(moving)} side states")
+            assert moving
+
+
+def test_three_state_enable_is_planned(tmp_path):
+    corner = ngspice.corners(LIMITS)["tt"]
+    jobs = characterise.plan(cells.CELLS["EINV_X4"], corner, CASES / "EINV_X4.spice", tmp_path)
+    kinds = sorted(f"{job.kind} {job.pin} {logic.condition(job.side)}".strip() for job in jobs)
+    print(kinds)
+    assert kinds == ["arc A EN", "enable EN !A", "enable EN A", "leakage", "off", "pins"]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_unconditioned_arc_is_the_slowest_state(order):
+    fast = np.full((7, 7), 1e-10)
+    slow = np.full((7, 7), 2e-10)
+    slow[0, 0] = 0.5e-10
+    states = [dict(sense="positive_unate", tables={"cell_rise": slow, "rise_transition": slow * 3, "cell_fall": fast, "fall_transition": fast * 3}),
+              dict(sense="negative_unate", tables={"cell_rise": fast, "rise_transition": fast * 5, "cell_fall": slow, "fall_transition": slow * 5})]
+    merged = characterise.combined([states[at] for at in order])
+    print(f"order {order}: {merged['sense']}, cell_rise {merged['tables']['cell_rise'][0, :2]}")
+    assert merged["sense"] == "non_unate"
+    assert merged["tables"]["cell_rise"][3, 3] == 2e-10 and merged["tables"]["rise_transition"][3, 3] == 6e-10
+    assert merged["tables"]["cell_rise"][0, 0] == 1e-10 and merged["tables"]["rise_transition"][0, 0] == 5e-10
+    assert merged["tables"]["rise_transition"][1, 1] == 6e-10
+    assert merged["tables"]["cell_fall"][3, 3] == 2e-10 and merged["tables"]["fall_transition"][3, 3] == 10e-10
