@@ -13,7 +13,7 @@ TECH := build/tech/dp12t_lclayout.py
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := build/lib/dp12t_tt_1p20V_25C.lib build/lib/dp12t_ss_1p08V_125C.lib
 VERILOG := $(CELLS:%=build/verilog/%.v)
-CHARACTERISER := dp12t/characterise.py dp12t/measure.py dp12t/ngspice.py dp12t/switches.py dp12t/logic.py dp12t/liberty.py dp12t/cells.py
+CHARACTERISER := dp12t/characterise.py dp12t/measure.py dp12t/ngspice.py dp12t/switches.py dp12t/spice.py dp12t/logic.py dp12t/liberty.py dp12t/cells.py
 
 ADDERS := FA_X2 FAI_X2
 
@@ -51,6 +51,7 @@ build/lef/dp12t_site.lef: dp12t/lef.py dp12t/template.py $(VENV)/.installed
 build/lef/dp12t_tracks.tcl: dp12t/lef.py dp12t/template.py $(VENV)/.installed
 	@mkdir -p $(dir $@)
 	PYTHONPATH=. $(PYTHON) -m dp12t.lef --tracks $@
+
 views: $(TECH) $(GDS) $(LEF)
 
 # copy rebuilt views over the committed ones

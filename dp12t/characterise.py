@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from dp12t import cells as table
-from dp12t import liberty, logic, measure, ngspice, switches
+from dp12t import liberty, logic, measure, ngspice, switches, template
 
 # table grid: the kit's slews, and loads of an X1 cell that scale with the drive
 SLEWS = np.array([0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]) * 1e-9
@@ -23,7 +23,7 @@ CAPACITANCE_SLEW = 1
 # slew thresholds; an input is a straight ramp over slew / 0.6, as in the kit's Liberty
 LOWER, UPPER = 0.2, 0.8
 SUPPLIES = {"VDD": 1, "VSS": 0}
-ROW_HEIGHT_UM = 5.04
+ROW_HEIGHT_UM = template.ROW_HEIGHT * template.DBU
 
 # A window gives five time constants of 40 kohm per unit of drive, more than the weakest stack
 # drawn so far at ss; measure.settled fails any run whose window is still too short.

@@ -7,18 +7,14 @@ from pathlib import Path
 
 import z3
 
+from dp12t import spice
+
 MODELS = {
     "SG13_LV_NMOS": "n",
     "SG13_LV_PMOS": "p",
     "RFNMOS": "n",
     "RFPMOS": "p",
 }
-
-SCALES = {
-    "T": 1e12, "G": 1e9, "MEG": 1e6, "K": 1e3, "M": 1e-3,
-    "U": 1e-6, "N": 1e-9, "P": 1e-12, "F": 1e-15, "A": 1e-18,
-}
-NUMBER = re.compile(r"['{]?([-+]?(?:\d+\.?\d*|\.\d+)(?:E[-+]?\d+)?)(MEG|[TGKMUNPFA])?[A-Z]*['}]?")
 
 # z3 resource units, a count rather than a time, so a run repeats on any machine
 SOLVER_RESOURCE_LIMIT = 50_000_000
@@ -63,43 +59,6 @@ class Result:
     detail: str
 
 
-class Nets:
-    def __init__(self):
-        self.parent = {}
-
-    def find(self, net):
-        self.parent.setdefault(net, net)
-        while self.parent[net] != net:
-            self.parent[net] = self.parent[self.parent[net]]
-            net = self.parent[net]
-        return net
-
-    def join(self, first, second):
-        self.parent[self.find(first)] = self.find(second)
-
-
-def spice_number(word):
-    match = NUMBER.fullmatch(word.upper())
-    if not match:
-        return None
-    return float(match[1]) * SCALES.get(match[2] or "", 1.0)
-
-
-def logical_lines(text, source):
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise ProofError(f"{source}:{number}: continuation line with nothing before it")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
-        else:
-            lines.append((number, line))
-    return lines
-
-
 def split_card(line):
     words = re.sub(r"\s*=\s*", "=", line).split()
     positional = [word for word in words if "=" not in word]
@@ -113,8 +72,12 @@ def read_netlist(text, cell, source="netlist"):
     wanted = cell.upper()
     circuits = {}
     current = None
-    for number, line in logical_lines(text, source):
-        where = f"{source}:{number}"
+    try:
+        cards = spice.logical_lines(text)
+    except ValueError as error:
+        raise ProofError(f"{source}: {error}") from None
+    for count, line in cards:
+        where = f"{source}:{count}"
         try:
             words = split_card(line)
         except ValueError as error:
@@ -149,7 +112,7 @@ def read_netlist(text, cell, source="netlist"):
     found = circuits[wanted]
 
     # sort elements
-    nets, spelling, raw_devices = Nets(), {}, []
+    nets, spelling, raw_devices = spice.Groups(), {}, []
 
     def node(word):
         spelling.setdefault(word.upper(), word)
@@ -173,11 +136,18 @@ def read_netlist(text, cell, source="netlist"):
             if len(words) < 3:
                 raise ProofError(f"{where}: cannot parse '{line}': a capacitor needs two nodes")
         elif letter == "R":
-            # Join a resistor's two nodes, because signoff's extraction splits one net
-            # into pieces (CON, CON__1) with wire resistors.
-            if len(words) < 4 or spice_number(words[3]) is None:
+            # Join a wire resistor's two nodes, because signoff's extraction splits one
+            # net into pieces (CON, CON__1). A resistor of OPEN_OHMS or more is a leakage
+            # path, so it joins nothing.
+            try:
+                ohms = spice.number(words[3]) if len(words) >= 4 else None
+            except ValueError:
+                ohms = None
+            if ohms is None:
                 raise ProofError(f"{where}: cannot parse '{line}': a resistor needs two nodes and a value")
-            nets.join(node(words[1]), node(words[2]))
+            first, second = node(words[1]), node(words[2])
+            if ohms < spice.OPEN_OHMS:
+                nets.join(first, second)
         else:
             raise ProofError(f"{where}: unsupported element '{line}'")
 

@@ -2,10 +2,9 @@
 import re
 from dataclasses import dataclass, field
 
+from dp12t.spice import OPEN_OHMS, Groups, logical_lines, number
+
 MOS = re.compile(r"sg13_(?:lv|hv)_(nmos|pmos)$", re.I)
-# resistors above this are leakage paths that Magic adds, never wires
-OPEN_OHMS = 1e6
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 
 class NetlistError(Exception):
@@ -13,10 +12,10 @@ class NetlistError(Exception):
 
 
 def spice_number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?\w*", text.strip().lower())
-    if not match:
-        raise NetlistError(f"{text!r} is no number")
-    return float(match[1]) * SCALE.get(match[2] or "", 1.0)
+    try:
+        return number(text)
+    except ValueError as error:
+        raise NetlistError(str(error)) from None
 
 
 @dataclass
@@ -36,21 +35,6 @@ class Netlist:
     wires: list = field(default_factory=list)
 
 
-def lines_of(text):
-    joined = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not joined:
-                raise NetlistError("a continuation line comes first")
-            joined[-1] += " " + stripped[1:]
-        else:
-            joined.append(stripped)
-    return joined
-
-
 def read(path, cell):
     """Read the .subckt of cell from a flat extracted netlist."""
     try:
@@ -58,7 +42,11 @@ def read(path, cell):
     except OSError as error:
         raise NetlistError(f"cannot read the netlist of {cell}: {error}") from None
     netlist, inside = None, False
-    for line in lines_of(text):
+    try:
+        cards = logical_lines(text)
+    except ValueError as error:
+        raise NetlistError(f"{path}: {error}") from None
+    for _, line in cards:
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":
@@ -93,21 +81,6 @@ def read(path, cell):
     if netlist is None:
         raise NetlistError(f"{path} has no .subckt {cell}")
     return netlist
-
-
-class Groups:
-    def __init__(self):
-        self.parent = {}
-
-    def find(self, node):
-        self.parent.setdefault(node, node)
-        while self.parent[node] != node:
-            self.parent[node] = self.parent[self.parent[node]]
-            node = self.parent[node]
-        return node
-
-    def join(self, one, other):
-        self.parent[self.find(one)] = self.find(other)
 
 
 def conducts(transistor, gate):

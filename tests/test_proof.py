@@ -100,6 +100,14 @@ def test_extracted_without_resistor_fails(tmp_path):
     }
 
 
+@pytest.mark.parametrize("ohms, joins", [("999.9k", True), ("1meg", False)])
+def test_resistor_at_the_open_limit(tmp_path, ohms, joins):
+    print(f"check: a {ohms} resistor on CON {'joins' if joins else 'does not join'} its two pieces")
+    text = (CASES / "FA_X2_extracted.spice").read_text().replace("Rw0 CON CON__1 14.2", f"Rw0 CON CON__1 {ohms}")
+    results = run(variant(tmp_path, text, "FA_X2.spice"), "FA_X2")
+    assert bool(failed(results)) != joins
+
+
 def test_named_outputs(tmp_path):
     print("check: the caller can name the carry and sum outputs")
     text = re.sub(r"\bCON\b", "CARRY_N", re.sub(r"\bSN\b", "SUM_N", FAI))
