@@ -1,4 +1,7 @@
 # Liberty writer
+import os
+from pathlib import Path
+
 import numpy as np
 
 # Liberty units: ns, pF, pJ (pF x V^2), pW
@@ -164,4 +167,9 @@ def write(path, corner, entries):
     for entry in entries:
         lines += cell_lines(entry)
     lines.append("}")
-    path.write_text("\n".join(lines) + "\n")
+
+    # write beside the target and rename, so a failed run leaves no half file
+    path = Path(path)
+    temporary = path.with_name(f".{path.name}.tmp")
+    temporary.write_text("\n".join(lines) + "\n")
+    os.replace(temporary, path)

@@ -1,6 +1,5 @@
 # Mirror adder proofs
 import argparse
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -31,6 +30,8 @@ class Device:
     drain: str
     gate: str
     source: str
+    width: float = 0.0
+    length: float = 0.0
 
 
 @dataclass
@@ -59,14 +60,6 @@ class Result:
     detail: str
 
 
-def split_card(line):
-    words = re.sub(r"\s*=\s*", "=", line).split()
-    positional = [word for word in words if "=" not in word]
-    if any("=" not in word for word in words[len(positional):]):
-        raise ValueError("parameter before a node or model")
-    return positional
-
-
 def read_netlist(text, cell, source="netlist"):
     """The flat transistor circuit of one subcircuit, with resistors merged and capacitors dropped."""
     wanted = cell.upper()
@@ -79,7 +72,7 @@ def read_netlist(text, cell, source="netlist"):
     for count, line in cards:
         where = f"{source}:{count}"
         try:
-            words = split_card(line)
+            words, parameters = spice.split_card(line)
         except ValueError as error:
             raise ProofError(f"{where}: cannot parse '{line}': {error}") from None
         card = words[0].upper()
@@ -103,7 +96,7 @@ def read_netlist(text, cell, source="netlist"):
 
         if current is None:
             raise ProofError(f"{where}: element outside a .SUBCKT: '{line}'")
-        current["elements"].append((where, line, words))
+        current["elements"].append((where, line, words, parameters))
 
     if current is not None:
         raise ProofError(f"{source}: .SUBCKT {current['name']} has no .ENDS")
@@ -119,7 +112,7 @@ def read_netlist(text, cell, source="netlist"):
         nets.find(word.upper())
         return word.upper()
 
-    for where, line, words in found["elements"]:
+    for where, line, words, parameters in found["elements"]:
         letter = words[0][0].upper()
         if letter in "MX":
             model = words[-1].upper()
@@ -131,7 +124,14 @@ def read_netlist(text, cell, source="netlist"):
                                  "a transistor needs drain, gate, source, bulk and model")
             if model not in MODELS:
                 raise ProofError(f"{where}: unknown device model {words[-1]} in '{line}'")
-            raw_devices.append((words[0], MODELS[model], *(node(word) for word in words[1:4])))
+            try:
+                sizes = spice.transistor_sizes(parameters)
+            except ValueError as error:
+                raise ProofError(f"{where}: {words[0]}: {error}") from None
+            raw_devices.append((words[0], MODELS[model], *(node(word) for word in words[1:4]),
+                                sizes["w"] * sizes["m"], sizes["l"]))
+        elif parameters:
+            raise ProofError(f"{where}: {words[0]}: unknown parameter {next(iter(parameters))}")
         elif letter == "C":
             if len(words) < 3:
                 raise ProofError(f"{where}: cannot parse '{line}': a capacitor needs two nodes")
@@ -162,8 +162,8 @@ def read_netlist(text, cell, source="netlist"):
         for net in group:
             names[net] = spelling[chosen]
 
-    devices = [Device(name, channel, names[drain], names[gate], names[source])
-               for name, channel, drain, gate, source in raw_devices]
+    devices = [Device(name, channel, names[drain], names[gate], names[source], width, length)
+               for name, channel, drain, gate, source, width, length in raw_devices]
     return Circuit(found["name"], ports, devices, names)
 
 

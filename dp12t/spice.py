@@ -7,6 +7,15 @@ NUMBER = re.compile(r"['{]?([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunp
 # Resistors above this are the leakage paths that Magic adds to floating metal, never wires.
 OPEN_OHMS = 1e6
 
+# transistor parameters the readers understand
+SIZES = ("w", "l")
+GEOMETRY = ("ad", "as", "pd", "ps")
+COUNTS = ("m", "ng")
+FLAGS = ("pre_layout",)
+
+# A size over 1 mm is a lost scale, such as W=0.7 meant as 0.7 um.
+LARGEST_SIZE = 1e-3
+
 
 def number(word):
     """Return the value of a SPICE number with its scale, or raise ValueError."""
@@ -14,6 +23,57 @@ def number(word):
     if not match:
         raise ValueError(f"{word!r} is no number")
     return float(match[1]) * SCALES.get(match[2] or "", 1.0)
+
+
+def split_card(line):
+    """Return the positional words of a card and its name=value parameters, names in lower case."""
+    words = re.sub(r"\s*=\s*", "=", line).split()
+    positional = [word for word in words if "=" not in word]
+    if any("=" not in word for word in words[len(positional):]):
+        raise ValueError("parameter before a node or model")
+    parameters = {}
+    for word in words[len(positional):]:
+        name, _, value = word.partition("=")
+        if not name:
+            raise ValueError(f"'{word}' has no parameter name")
+        if name.lower() in parameters:
+            raise ValueError(f"parameter {name} is given twice")
+        parameters[name.lower()] = value
+    return positional, parameters
+
+
+def transistor_sizes(parameters):
+    """Return w and l in metres and the multiplier m of a transistor's parameters.
+
+    Raise ValueError on a parameter that is unknown, has no value or holds what it cannot."""
+    unknown = sorted(set(parameters) - set(SIZES + GEOMETRY + COUNTS + FLAGS))
+    if unknown:
+        raise ValueError(f"unknown parameter {unknown[0]}")
+    values = {"m": 1, "ng": 1}
+    for name, text in parameters.items():
+        if not text or "=" in text:
+            raise ValueError(f"{name.upper()} has no value")
+        if name in COUNTS:
+            if not re.fullmatch(r"[0-9]+", text) or int(text) < 1:
+                raise ValueError(f"{name}={text} is not a positive whole number")
+            values[name] = int(text)
+        elif name in FLAGS:
+            if text not in ("0", "1"):
+                raise ValueError(f"{name}={text} is neither 0 nor 1")
+        else:
+            try:
+                value = number(text)
+            except ValueError:
+                raise ValueError(f"{name.upper()}={text} is not a number with a unit") from None
+            if name in SIZES and not 0 < value <= LARGEST_SIZE:
+                raise ValueError(f"{name.upper()}={text} is not a size between 0 and {LARGEST_SIZE * 1e6:g} um")
+            if value < 0:
+                raise ValueError(f"{name.upper()}={text} is negative")
+            values[name] = value
+    missing = [name for name in SIZES if name not in values]
+    if missing:
+        raise ValueError(f"no {missing[0].upper()}")
+    return values
 
 
 def logical_lines(text):

@@ -2,7 +2,7 @@
 import re
 from dataclasses import dataclass, field
 
-from dp12t.spice import OPEN_OHMS, Groups, logical_lines, number
+from dp12t.spice import OPEN_OHMS, Groups, logical_lines, number, split_card, transistor_sizes
 
 MOS = re.compile(r"sg13_(?:lv|hv)_(nmos|pmos)$", re.I)
 
@@ -25,6 +25,8 @@ class Transistor:
     drain: str
     gate: str
     source: str
+    width: float = 0.0
+    length: float = 0.0
 
 
 @dataclass
@@ -35,49 +37,89 @@ class Netlist:
     wires: list = field(default_factory=list)
 
 
+def element(netlist, where, line):
+    """Add one element card of the wanted cell."""
+    try:
+        words, parameters = split_card(line)
+    except ValueError as error:
+        raise NetlistError(f"{where}: cannot read {line[:60]!r}: {error}") from None
+    head = words[0].lower()
+    if head[0] in "xm":
+        model = words[-1]
+        if not MOS.match(model):
+            raise NetlistError(f"{where}: {words[0]} is no kit transistor, so the cell cannot be read at switch level")
+        if len(words) != 6:
+            raise NetlistError(f"{where}: {words[0]} needs drain, gate, source, bulk and model")
+        try:
+            sizes = transistor_sizes(parameters)
+        except ValueError as error:
+            raise NetlistError(f"{where}: {words[0]}: {error}") from None
+        kind = MOS.match(model)[1].lower()
+        netlist.transistors.append(Transistor(words[0], kind, words[1], words[2], words[3], sizes["w"] * sizes["m"], sizes["l"]))
+    elif parameters:
+        raise NetlistError(f"{where}: {words[0]}: unknown parameter {next(iter(parameters))}")
+    elif head[0] == "r":
+        if len(words) != 4:
+            raise NetlistError(f"{where}: resistor {words[0]} needs two nodes and a value")
+        try:
+            ohms = spice_number(words[3])
+        except NetlistError as error:
+            raise NetlistError(f"{where}: resistor {words[0]}: {error}") from None
+        if ohms < OPEN_OHMS:
+            netlist.wires.append((words[1], words[2]))
+    elif head[0] in "cd":
+        if len(words) < 3:
+            raise NetlistError(f"{where}: {words[0]} needs two nodes")
+    else:
+        raise NetlistError(f"{where}: cannot read {line[:60]!r}")
+
+
 def read(path, cell):
     """Read the .subckt of cell from a flat extracted netlist."""
     try:
         text = open(path).read()
-    except OSError as error:
+    except (OSError, UnicodeDecodeError) as error:
         raise NetlistError(f"cannot read the netlist of {cell}: {error}") from None
-    netlist, inside = None, False
     try:
         cards = logical_lines(text)
     except ValueError as error:
         raise NetlistError(f"{path}: {error}") from None
-    for _, line in cards:
+    netlist, current = None, None
+    for count, line in cards:
+        where = f"{path}:{count}"
         words = line.split()
         head = words[0].lower()
+
+        # subcircuit bounds
         if head == ".subckt":
+            if current is not None:
+                raise NetlistError(f"{where}: .subckt inside .subckt {current}")
             if len(words) < 2:
-                raise NetlistError(f"{path}: .subckt without a name")
-            if words[1] == cell:
-                netlist, inside = Netlist(cell, words[2:]), True
+                raise NetlistError(f"{where}: .subckt without a name")
+            current = words[1]
+            if current == cell:
+                if netlist is not None:
+                    raise NetlistError(f"{where}: a second .subckt {cell}")
+                netlist = Netlist(cell, words[2:])
             continue
         if head == ".ends":
-            inside = False
+            if current is None:
+                raise NetlistError(f"{where}: .ends without .subckt")
+            current = None
             continue
-        if not inside:
+        if head == ".end":
+            break
+        if current is None:
+            raise NetlistError(f"{where}: {line[:60]!r} outside a .subckt")
+        if current != cell:
             continue
-        if head[0] in "xm":
-            model = next((word for word in words[1:] if MOS.match(word)), None)
-            if model is None:
-                raise NetlistError(f"{path}: {words[0]} is no kit transistor, so the cell cannot be read at switch level")
-            at = words.index(model)
-            if at < 5:
-                raise NetlistError(f"{path}: {words[0]} has too few nodes")
-            kind = MOS.match(model)[1].lower()
-            netlist.transistors.append(Transistor(words[0], kind, words[1], words[2], words[3]))
-        elif head[0] == "r":
-            if len(words) < 4:
-                raise NetlistError(f"{path}: resistor {words[0]} has no value")
-            if spice_number(words[3]) < OPEN_OHMS:
-                netlist.wires.append((words[1], words[2]))
-        elif head[0] in "cd":
-            continue
-        else:
-            raise NetlistError(f"{path}: cannot read {line[:60]!r}")
+
+        # cards of the wanted cell
+        if head.startswith("."):
+            raise NetlistError(f"{where}: {words[0]} inside .subckt {cell}")
+        element(netlist, where, line)
+    if current is not None:
+        raise NetlistError(f"{path}: .subckt {current} has no .ends")
     if netlist is None:
         raise NetlistError(f"{path} has no .subckt {cell}")
     return netlist

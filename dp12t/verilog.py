@@ -1,9 +1,13 @@
 # Verilog writer
 import argparse
+import os
+import re
 import sys
 from pathlib import Path
 
+import numpy as np
 from liberty.parser import parse_liberty
+from liberty.types import EscapedString
 
 from dp12t import cells as table
 from dp12t import logic
@@ -11,6 +15,8 @@ from dp12t import logic
 # the specify delays are the table entries at the 4th slew and the 4th load of 7
 SLEW_AT = 3
 LOAD_AT = 3
+
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
 class VerilogError(Exception):
@@ -22,10 +28,64 @@ def text_of(value):
 
 
 def read_library(path):
+    """Parse a Liberty file and check every table in it."""
     try:
-        return parse_liberty(Path(path).read_text())
-    except OSError as error:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
         raise VerilogError(f"cannot read {path}: {error}") from None
+    try:
+        library = parse_liberty(text)
+    except Exception as error:
+        # the parser raises its own errors, lark's and ValueError; each means the file is unreadable
+        raise VerilogError(f"{path}: cannot parse: {str(error).strip() or type(error).__name__}") from None
+    if library.group_name != "library":
+        raise VerilogError(f"{path}: the top group is {library.group_name}, not library")
+    check_tables(library, str(path))
+    return library
+
+
+def label(group):
+    """A group's name as a reader finds it: kind, argument and the pins or condition that tell it apart."""
+    words = [text_of(argument) for argument in group.args]
+    for key in ("related_pin", "when", "timing_type"):
+        if group.get(key) is not None:
+            words.append(f"{key} {text_of(group[key])}")
+    return f"{group.group_name} ({', '.join(words)})" if words else group.group_name
+
+
+def numbers(group, key, where):
+    """The rows of a quoted list of numbers, such as values or index_1, as a 2-D array."""
+    found = group.get(key)
+    if found is None:
+        raise VerilogError(f"{where} has no {key}")
+    rows = []
+    for item in found if isinstance(found, list) else [found]:
+        if not isinstance(item, EscapedString):
+            raise VerilogError(f"{where}: {key} holds {str(item)[:40]!r}, which is no quoted row of numbers")
+        words = [word.strip() for word in item.value.split(",")]
+        wrong = next((word for word in words if not NUMBER.fullmatch(word)), None)
+        if wrong is not None:
+            raise VerilogError(f"{where}: {key} holds {wrong[:40]!r}, which is no number")
+        rows.append([float(word) for word in words])
+    if not rows or len({len(row) for row in rows}) != 1:
+        raise VerilogError(f"{where}: the rows of {key} differ in length")
+    return np.array(rows)
+
+
+def check_tables(group, where):
+    """Fail on any table whose values are not numbers or do not fit its indices."""
+    where = f"{where}: {label(group)}" if group.group_name != "library" else where
+    if group.get("values") is not None:
+        values = numbers(group, "values", where)
+        first = numbers(group, "index_1", where)
+        shape = (first.shape[1],)
+        if group.get("index_2") is not None:
+            shape = (first.shape[1], numbers(group, "index_2", where).shape[1])
+        if values.shape != shape and not (len(shape) == 1 and values.shape == (1, shape[0])):
+            raise VerilogError(f"{where}: values are {values.shape[0]} by {values.shape[1]}, "
+                               f"the indices ask for {' by '.join(str(size) for size in shape)}")
+    for child in group.groups:
+        check_tables(child, where)
 
 
 def library_cell(library, name):
@@ -40,8 +100,8 @@ def entry(timing, kind):
     found = timing.get_group(kind)
     if found is None:
         raise VerilogError(f"the arc from {text_of(timing['related_pin'])} has no {kind}")
-    values = found.get_array("values")
-    slews, loads = found.get_array("index_1")[0], found.get_array("index_2")[0]
+    values = numbers(found, "values", kind)
+    slews, loads = numbers(found, "index_1", kind)[0], numbers(found, "index_2", kind)[0]
     if values.shape != (len(slews), len(loads)) or values.shape[0] <= SLEW_AT or values.shape[1] <= LOAD_AT:
         raise VerilogError(f"{kind} of the arc from {text_of(timing['related_pin'])} is {values.shape}, too small")
     return float(values[SLEW_AT, LOAD_AT]), float(slews[SLEW_AT]), float(loads[LOAD_AT])
@@ -134,6 +194,13 @@ def module(cell, library_name=None, library_cell_group=None):
     return "\n".join(head + ["`timescale 1ns/1ps", "`celldefine"] + body + ["`endcelldefine", ""])
 
 
+def write_atomically(path, text):
+    """Write text to path through a temporary file, so a failed write leaves no half file."""
+    temporary = path.with_name(f".{path.name}.tmp")
+    temporary.write_text(text)
+    os.replace(temporary, path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write dp12t Verilog models with delays from a Liberty file")
     parser.add_argument("cells", nargs="+")
@@ -141,18 +208,28 @@ def main(argv=None):
     parser.add_argument("--output", default="build/verilog")
     options = parser.parse_args(argv)
     try:
+        # read and model every cell before any file is written
+        unknown = [name for name in options.cells if name not in table.CELLS]
+        if unknown:
+            raise VerilogError(f"{unknown[0]} is not in the cell table")
         library = read_library(options.lib)
         name = Path(options.lib).name
-        Path(options.output).mkdir(parents=True, exist_ok=True)
+        texts = {}
         for cell_name in options.cells:
-            if cell_name not in table.CELLS:
-                raise VerilogError(f"{cell_name} is not in the cell table")
             cell = table.CELLS[cell_name]
             group = library_cell(library, cell.name) if cell.inputs or cell.outputs else None
-            path = Path(options.output) / f"{cell.name}.v"
-            path.write_text(module(cell, name, group))
+            try:
+                texts[cell.name] = module(cell, name, group)
+            except VerilogError as error:
+                raise VerilogError(f"{name}: cell {cell.name}: {error}") from None
+
+        # write them
+        Path(options.output).mkdir(parents=True, exist_ok=True)
+        for cell_name, text in texts.items():
+            path = Path(options.output) / f"{cell_name}.v"
+            write_atomically(path, text)
             print(f"verilog: wrote {path}")
-    except (VerilogError, logic.ExpressionError) as error:
+    except (VerilogError, logic.ExpressionError, OSError) as error:
         print(f"verilog: FAILED: {error}", file=sys.stderr)
         return 1
     return 0

@@ -12,13 +12,16 @@ import time
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from dp12t import finish, template  # noqa: E402
+from dp12t import cells, finish, template  # noqa: E402
 
 TECH = os.path.join(ROOT, "tech", "dp12t_lclayout.py")
 ROUTE_ITERATIONS = 50
 
 
 def load_source(name):
+    # Only names of the cell table are taken, so a path such as ../tech/make_tech never runs.
+    if name not in cells.CELLS:
+        raise SystemExit(f"generate: {name} is not a cell of dp12t/cells.py")
     path = os.path.join(ROOT, "layout", f"{name}.py")
     if not os.path.exists(path):
         raise SystemExit(f"generate: no generator source {path}")
@@ -71,8 +74,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     name = arguments.cell
     output = arguments.output or os.path.join(ROOT, "build", "gds", f"{name}.gds")
-    os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
     source = load_source(name)
+    os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
 
     if source.GENERATOR == "lclayout":
         work = os.path.join(os.path.dirname(os.path.abspath(output)), "..", "lclayout", name)
@@ -87,7 +90,10 @@ def main(argv=None):
     else:
         raise SystemExit(f"generate: {name} names an unknown generator {source.GENERATOR}")
 
-    template.write(layout, output)
+    # write beside the target and rename, so a failed write leaves no GDS
+    temporary = os.path.join(os.path.dirname(os.path.abspath(output)), f".{os.path.basename(output)}.tmp")
+    template.write(layout, temporary)
+    os.replace(temporary, output)
     print(f"generate: wrote {output}")
     return 0
 

@@ -1,5 +1,6 @@
 # Characteriser planning and failures
 import os
+import re
 import shutil
 from pathlib import Path
 
@@ -156,3 +157,40 @@ def test_unconditioned_arc_is_the_slowest_state(order):
     assert merged["tables"]["cell_rise"][0, 0] == 1e-10 and merged["tables"]["rise_transition"][0, 0] == 5e-10
     assert merged["tables"]["rise_transition"][1, 1] == 6e-10
     assert merged["tables"]["cell_fall"][3, 3] == 2e-10 and merged["tables"]["fall_transition"][3, 3] == 10e-10
+
+
+# switch-level reader
+
+GARBLED_NETLISTS = {
+    "no .ends": (".ends INV_X4\n", "", "has no .ends"),
+    "nested": ("Cw0 A VDD", ".subckt INNER A\nCw0 A VDD", "inside .subckt INV_X4"),
+    "second copy": (".ends INV_X4\n", ".ends INV_X4\n.subckt INV_X4 A Y VDD VSS\n.ends INV_X4\n", "a second .subckt INV_X4"),
+    "card outside": ("* INV_X4", "Cstray A 0 1f\n* INV_X4", "outside a .subckt"),
+    "dot card inside": ("Cw0 A VDD", ".param scale=2\nCw0 A VDD", ".param inside .subckt INV_X4"),
+    "m of zero": ("w=2.96u", "w=2.96u m=0", "m=0 is not a positive whole number"),
+    "size with no unit value": ("w=2.96u", "w=2.9.6u", "W=2.9.6u is not a number with a unit"),
+    "unknown parameter": ("w=2.96u", "w=2.96u nf=2", "unknown parameter nf"),
+    "parameter on a capacitor": ("Cw0 A VDD 4.1e-16", "Cw0 A VDD 4.1e-16 m=2", "Cw0: unknown parameter m"),
+    "resistor without value": ("Cw0 A VDD 4.1e-16", "R0 A VDD", "needs two nodes and a value"),
+}
+
+
+@pytest.mark.parametrize("case", GARBLED_NETLISTS)
+def test_garbled_netlist_fails(tmp_path, case):
+    old, new, message = GARBLED_NETLISTS[case]
+    text = (CASES / "INV_X4_m_zero.spice").read_text().replace(" m=0", "")
+    assert old in text
+    path = tmp_path / "INV_X4.spice"
+    path.write_text(text.replace(old, new, 1))
+    print(f"check: {case} stops the switch-level reader with '{message}'")
+    with pytest.raises(switches.NetlistError, match=re.escape(message)):
+        switches.read(path, "INV_X4")
+
+
+def test_clean_netlist_reads(tmp_path):
+    print("check: the case netlist without its m=0 reads, with widths in metres")
+    path = tmp_path / "INV_X4.spice"
+    path.write_text((CASES / "INV_X4_m_zero.spice").read_text().replace(" m=0", ""))
+    netlist = switches.read(path, "INV_X4")
+    assert [(transistor.kind, transistor.width) for transistor in netlist.transistors] == [("nmos", pytest.approx(2.96e-6)),
+                                                                                          ("pmos", pytest.approx(4.48e-6))]

@@ -1,7 +1,9 @@
 # Verilog models and the Liberty entries of their path delays
+import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -97,3 +99,14 @@ def test_committed_models_compile():
     done = subprocess.run(["iverilog", "-gspecify", "-o", "/dev/null", *files], capture_output=True, text=True)
     print(done.stdout + done.stderr)
     assert done.returncode == 0 and not done.stderr.strip()
+
+
+def test_small_library_writes_both_models(tmp_path):
+    print("check: the two-cell Liberty that the refused cases alter gives both models")
+    done = subprocess.run([sys.executable, "-m", "dp12t.verilog", "FA_X2", "INV_X4", "--lib",
+                           str(ROOT / "tests" / "cases" / "verilog" / "two_cells.lib"), "--output", str(tmp_path)],
+                          cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT)), capture_output=True, text=True)
+    print(done.stdout, done.stderr, sep="")
+    assert done.returncode == 0
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["FA_X2.v", "INV_X4.v"]
+    assert "(A => CO) = (2.340, 3.340);" in (tmp_path / "FA_X2.v").read_text()
