@@ -17,7 +17,7 @@ CHARACTERISER := dp12t/characterise.py dp12t/measure.py dp12t/ngspice.py dp12t/s
 
 ADDERS := FA_X2 FAI_X2
 
-.PHONY: all venv views extracted models test unit proof signoff update-views clean
+.PHONY: all venv views extracted models test unit proof drive signoff update-views clean
 .DELETE_ON_ERROR:
 
 all: views models
@@ -87,12 +87,17 @@ proof: extracted
 	  $(PYTHON) -m dp12t.proof build/extracted/$$cell.spice $$cell || exit 1; \
 	done
 
+# output stages against the drive in each cell's name
+drive: $(VENV)/.installed
+	PYTHONPATH=. $(PYTHON) -m dp12t.drive $(CELLS)
+
 signoff: views models
 	$(SIGNOFF) run signoff/dp12t.toml
 
 test: views
 	$(MAKE) unit
 	$(MAKE) proof
+	$(MAKE) drive
 	$(MAKE) signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending

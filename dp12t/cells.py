@@ -10,6 +10,8 @@ class Cell:
     functions: dict = field(default_factory=dict)
     three_state: dict = field(default_factory=dict)
     drive: int = 0
+    # a cell whose outputs are another cell's inner stages, and whose drive names that cell's strength
+    stages_of: str = ""
     generator: str = "klayout.db"
     kit_cell: str = ""
     kit_area_um2: float = 0.0
@@ -39,6 +41,7 @@ CELLS = {
             outputs=("CON", "SN"),
             functions={"CON": f"!({MAJORITY})", "SN": "!(A^B^CI)"},
             drive=2,
+            stages_of="FA_X2",
             generator="klayout.db",
             kit_cell=KIT_ADDER,
             kit_area_um2=50.8032,
