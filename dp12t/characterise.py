@@ -452,6 +452,15 @@ def combined(groups):
     return dict(sense=senses.pop() if len(senses) == 1 else "non_unate", tables=merged)
 
 
+def halves(rise, fall):
+    """Rise and fall energy tables that each hold half of the cycle's energy at every point.
+
+    The supply charge of one edge includes gate charge that the other edge returns to VDD, so
+    an edge's own share is not defined; the cycle's total is, and the kit splits it about evenly too."""
+    half = (np.asarray(rise, float) + np.asarray(fall, float)) / 2
+    return dict(rise=half, fall=half.copy())
+
+
 def model(cell, jobs, results, area):
     """Everything the Liberty writer needs for one cell at one corner."""
     pins = {pin: dict(direction="input", timing=[], power=[]) for pin in cell.inputs}
@@ -474,7 +483,7 @@ def model(cell, jobs, results, area):
                     tables[f"{edge}_transition"] = found[edge]["slew"]
                 for side in job.shared:
                     arcs.append(dict(related=pin, when=logic.condition(side), sense=sense(before, after, output), type="combinational",
-                                     tables=tables, energy={edge: found[edge]["energy"] for edge in ("rise", "fall")}, run=job.name))
+                                     tables=tables, energy=halves(found["rise"]["energy"], found["fall"]["energy"]), run=job.name))
             if not arcs:
                 continue
             if len(arcs) == 1:
@@ -530,8 +539,9 @@ def model(cell, jobs, results, area):
                     rows = sorted((trial for trial in quiet if logic.condition(trial["side"]) == when), key=lambda trial: trial["row"])
                     if [trial["row"] for trial in rows] != list(range(len(SLEWS))):
                         raise CharacteriseError(f"{cell.name} {pin}: hidden energy of {when} is not at every slew")
-                    pins[pin]["power"].append(dict(related=None, when=when or None, rise=np.array([trial["energy_rise"] for trial in rows]),
-                                                   fall=np.array([trial["energy_fall"] for trial in rows])))
+                    pins[pin]["power"].append(dict(related=None, when=when or None,
+                                                   **halves(np.array([trial["energy_rise"] for trial in rows]),
+                                                            np.array([trial["energy_fall"] for trial in rows]))))
         if job.kind == "off":
             for output in cell.three_state:
                 trials = [trial for trial in results[job]["trials"] if trial["pin"] == output]

@@ -110,3 +110,33 @@ def test_lef_without_size_fails(tmp_path):
     path.write_text("MACRO INV_X4\n  CLASS CORE ;\nEND INV_X4\n")
     with pytest.raises(characterise.CharacteriseError, match="no SIZE"):
         characterise.lef_area(path, "INV_X4")
+
+
+# committed Liberty
+
+@pytest.mark.parametrize("corner", ["tt_1p20V_25C", "ss_1p08V_125C"])
+def test_committed_unconditioned_tables_are_the_slowest_state(corner):
+    library = parse_liberty((ROOT / "lib" / f"dp12t_{corner}.lib").read_text())
+    compared = 0
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            arcs = {}
+            for timing in pin.get_groups("timing"):
+                key = (str(timing["related_pin"]), str(timing.get("timing_type", "combinational")))
+                arcs.setdefault(key, []).append(timing)
+            for (related, kind), timings in arcs.items():
+                conditioned = [timing for timing in timings if timing.get("when") is not None]
+                if not conditioned:
+                    continue
+                plain = [timing for timing in timings if timing.get("when") is None]
+                assert len(plain) == 1, f"{cell.args[0]} {pin.args[0]} from {related}: {len(plain)} arcs without a when"
+                for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                    states = [timing.get_group(table).get_array("values") for timing in conditioned if timing.get_group(table)]
+                    if not states:
+                        continue
+                    stated = plain[0].get_group(table).get_array("values")
+                    print(f"{corner} {cell.args[0]} {pin.args[0]} from {related} {table}: {len(states)} states, "
+                          f"table {stated[3, 3]:.6g} ns, slowest state {np.max(states, axis=0)[3, 3]:.6g} ns")
+                    assert np.array_equal(stated, np.max(states, axis=0))
+                    compared += 1
+    assert compared > 0

@@ -15,7 +15,9 @@ let low_watts = -1.2 * i(vdd)
 print low_watts
 alter va dc = 1.2
 op
-let high_watts = -1.2 * i(vdd) - 1.2 * i(va)
-print high_watts
+let high_supply_watts = -1.2 * i(vdd)
+let high_gate_watts = -1.2 * i(va)
+let high_watts = high_supply_watts + high_gate_watts
+print high_supply_watts high_gate_watts high_watts
 .endc
 .end

@@ -8,7 +8,7 @@ On a fresh machine, two commands do all the set-up:
 
 ```
 make        # Python packages into build/venv, the lclayout technology file, every cell's GDS, LEF, Liberty and Verilog
-make test   # make, the unit tests and proofs, then signoff run signoff/dp12t.toml, then signoff/pending
+make test   # make, the unit tests, proofs and drive check, then signoff run signoff/dp12t.toml, then signoff/pending
 ```
 
 `.ci/run` installs the system packages the build uses (make, patch, Python 3.13 with venv) and calls `make test` with an empty HOME.
@@ -32,7 +32,24 @@ The Python packages are pinned in `requirements.txt`. lclayout 0.0.18 runs with 
 
 An arc whose output depends on a side input gets one table for each side state with its `when`, and its unconditioned table holds the greatest delay and slew of those states at each point. Leakage is given for every input state, and pin capacitance for rising and falling inputs. EINV_X4's ZN capacitance is measured with the driver off. Its disable time runs from EN's 50 % point until the driver's current has fallen to 10 % of its starting value, with ZN held 10 % off its rail through 1 ohm, because signoff does not simulate disable arcs.
 
+Each `rise_power` and `fall_power` table holds half of the energy that VDD delivers over one rise and one fall of the output at that point, less C V^2 of the load, so both tables of an arc are equal. The supply charge of a single edge includes gate charge that the other edge returns to VDD. Booked on its own edge, as in the tt Liberty committed at a29dffe, INV_X4's energy at its first table point (18.6 ps, 4 fF) was 13.33 fJ on the rise and -3.98 fJ on the fall. The kit's cells split their energy about evenly between the edges, so the even split keeps dp12t's figures comparable with theirs, and the rise-plus-fall total is unchanged. Toggles that move no output are booked the same way on the input pin. EINV_X4's enable arcs carry the energy of the enabling edge only, because the disabling edge is not characterised.
+
+Leakage in each input state is the power drawn from VDD plus the power drawn from the input sources that hold that state, so gate current counts. For INV_X4 with A high at tt, `test_inv_x4_leakage_against_second_simulation` prints 216.1 pW from VDD and 97.93 pW from the input source, and the tt Liberty gives 314.057 pW.
+
 The characteriser prints the ngspice time of each cell and corner and its total scaled to 2 cores. `dp12t.verilog` then writes `verilog/CELL.v` with a `specify` block whose delays are the tt Liberty's entries at one table point, named in each file's header. TAP, FILL1 and FILL2 are area-only cells in the Liberty, and the bench `benches/no_logic.sp` holds the current each draws between the rails to 1 nA in place of the logic and arcs checks.
+
+## Checks of the project's own
+
+`signoff run` judges what it lists in `signoff help`, and no more. Where it leaves a figure out or judges it loosely, a test of the project stands in, as the table shows. Each runs in `make test`.
+
+| What signoff leaves open | What stands in |
+|---|---|
+| `arcs` compares each table with ngspice but passed an unconditioned table that held the fastest side state | `test_unconditioned_arc_is_the_slowest_state` on the characteriser's merge, and `test_committed_unconditioned_tables_are_the_slowest_state` on both committed Liberty files, which require each unconditioned table to be the greatest of its side states at every point |
+| `arcs` allows a factor of 1.35 on pin capacitance, so rise and fall capacitance exchanged pass it | `test_einv_x4_en_capacitance_against_second_simulation` compares EINV_X4 EN's rise and fall capacitance at tt with a deck written apart from the characteriser, within 3 %, where the two edges differ by 8 % |
+| `lvs` passes a cell whose schematic and layout lost the same finger, and no check ties a drive name to its output stage | `python -m dp12t.drive` takes each output's weakest pull-down and pull-up over every input state from the CDL, in units of the kit's `_1` inverter, and requires the drive in the cell table within 5 %. FAI_X2's outputs are compared with FA_X2's inner CON and SN stages, whose strength its name gives |
+| `arcs` compares only the rise-plus-fall energy and leakage within a factor of 1.35, and does not simulate disable arcs | INV_X4's energy and leakage are compared with second simulations within 3 %, and EINV_X4's disable time within 3 % or 2 ps, in `tests/test_characterise_figures.py` |
+
+Planted bugs for these stand in `tests/faults/`, and the tests apply them to a copy.
 
 ## Layout
 
