@@ -55,7 +55,7 @@ Planted bugs for these stand in `tests/faults/`, and the tests apply them to a c
 
 | Folder | Contents |
 |---|---|
-| `dp12t/` | cell table, row template, layout finishing, LEF writer, proofs, characteriser, Liberty and Verilog writers |
+| `dp12t/` | cell table, row template, layout finishing, LEF writer, proofs, drive check, characteriser, Liberty and Verilog writers |
 | `cells/` | hand-written CDL schematics |
 | `layout/` | generator sources and `generate.py` |
 | `tech/` | lclayout technology file and its generator |
