@@ -13,7 +13,7 @@ TECH := build/tech/dp12t_lclayout.py
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := build/lib/dp12t_tt_1p20V_25C.lib build/lib/dp12t_ss_1p08V_125C.lib
 VERILOG := $(CELLS:%=build/verilog/%.v)
-CHARACTERISER := dp12t/characterise.py dp12t/measure.py dp12t/ngspice.py dp12t/switches.py dp12t/spice.py dp12t/logic.py dp12t/liberty.py dp12t/cells.py
+CHARACTERISER := dp12t/characterise.py dp12t/measure.py dp12t/ngspice.py dp12t/switches.py dp12t/spice.py dp12t/logic.py dp12t/liberty.py dp12t/cells.py dp12t/template.py
 
 ADDERS := FA_X2 FAI_X2
 
@@ -75,7 +75,7 @@ $(LIBS) &: $(EXTRACTED) $(CELLS:%=build/lef/%.lef) $(CHARACTERISER) signoff/dp12
 	PYTHONPATH=. $(PYTHON) -m dp12t.characterise $(CELLS) --output build/lib
 
 # Verilog models with path delays from the tt Liberty
-$(VERILOG) &: build/lib/dp12t_tt_1p20V_25C.lib dp12t/verilog.py dp12t/logic.py dp12t/cells.py
+$(VERILOG) &: build/lib/dp12t_tt_1p20V_25C.lib dp12t/verilog.py dp12t/logic.py dp12t/cells.py dp12t/template.py
 	PYTHONPATH=. $(PYTHON) -m dp12t.verilog $(CELLS) --lib build/lib/dp12t_tt_1p20V_25C.lib --output build/verilog
 
 models: $(LIBS) $(VERILOG)

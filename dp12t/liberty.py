@@ -1,8 +1,7 @@
 # Liberty writer
-import os
-from pathlib import Path
-
 import numpy as np
+
+from dp12t import template
 
 # Liberty units: ns, pF, pJ (pF x V^2), pW
 NS, PF, PJ, PW = 1e-9, 1e-12, 1e-12, 1e-12
@@ -168,8 +167,4 @@ def write(path, corner, entries):
         lines += cell_lines(entry)
     lines.append("}")
 
-    # write beside the target and rename, so a failed run leaves no half file
-    path = Path(path)
-    temporary = path.with_name(f".{path.name}.tmp")
-    temporary.write_text("\n".join(lines) + "\n")
-    os.replace(temporary, path)
+    template.write_text(path, "\n".join(lines) + "\n")

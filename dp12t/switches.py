@@ -11,13 +11,6 @@ class NetlistError(Exception):
     pass
 
 
-def spice_number(text):
-    try:
-        return number(text)
-    except ValueError as error:
-        raise NetlistError(str(error)) from None
-
-
 @dataclass
 class Transistor:
     name: str
@@ -62,8 +55,8 @@ def element(netlist, where, line):
         if len(words) != 4:
             raise NetlistError(f"{where}: resistor {words[0]} needs two nodes and a value")
         try:
-            ohms = spice_number(words[3])
-        except NetlistError as error:
+            ohms = number(words[3])
+        except ValueError as error:
             raise NetlistError(f"{where}: resistor {words[0]}: {error}") from None
         if ohms < OPEN_OHMS:
             netlist.wires.append((words[1], words[2]))

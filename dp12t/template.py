@@ -1,4 +1,6 @@
 # dp12t row template
+import os
+
 import klayout.db as db
 
 DBU = 0.001
@@ -126,8 +128,23 @@ def draw_frame(cell, width):
     draw_rails(cell, width)
 
 
+def replaced(path):
+    """A temporary name beside path; the writers rename it over path once it is complete."""
+    path = os.fspath(path)
+    return os.path.join(os.path.dirname(os.path.abspath(path)), f".{os.path.basename(path)}.tmp")
+
+
 def write(layout, path):
     options = db.SaveLayoutOptions()
     options.format = "GDS2"
     options.gds2_write_timestamps = False
-    layout.write(path, options)
+    temporary = replaced(path)
+    layout.write(temporary, options)
+    os.replace(temporary, path)
+
+
+def write_text(path, text):
+    temporary = replaced(path)
+    with open(temporary, "w") as handle:
+        handle.write(text)
+    os.replace(temporary, path)

@@ -1,6 +1,5 @@
 # Verilog writer
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
@@ -10,7 +9,7 @@ from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
 from dp12t import cells as table
-from dp12t import logic
+from dp12t import logic, template
 
 # the specify delays are the table entries at the 4th slew and the 4th load of 7
 SLEW_AT = 3
@@ -194,13 +193,6 @@ def module(cell, library_name=None, library_cell_group=None):
     return "\n".join(head + ["`timescale 1ns/1ps", "`celldefine"] + body + ["`endcelldefine", ""])
 
 
-def write_atomically(path, text):
-    """Write text to path through a temporary file, so a failed write leaves no half file."""
-    temporary = path.with_name(f".{path.name}.tmp")
-    temporary.write_text(text)
-    os.replace(temporary, path)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write dp12t Verilog models with delays from a Liberty file")
     parser.add_argument("cells", nargs="+")
@@ -227,7 +219,7 @@ def main(argv=None):
         Path(options.output).mkdir(parents=True, exist_ok=True)
         for cell_name, text in texts.items():
             path = Path(options.output) / f"{cell_name}.v"
-            write_atomically(path, text)
+            template.write_text(path, text)
             print(f"verilog: wrote {path}")
     except (VerilogError, logic.ExpressionError, OSError) as error:
         print(f"verilog: FAILED: {error}", file=sys.stderr)

@@ -90,10 +90,7 @@ def main(argv=None):
     else:
         raise SystemExit(f"generate: {name} names an unknown generator {source.GENERATOR}")
 
-    # write beside the target and rename, so a failed write leaves no GDS
-    temporary = os.path.join(os.path.dirname(os.path.abspath(output)), f".{os.path.basename(output)}.tmp")
-    template.write(layout, temporary)
-    os.replace(temporary, output)
+    template.write(layout, output)
     print(f"generate: wrote {output}")
     return 0
 

@@ -67,3 +67,15 @@ def test_garbled_gds_fails(tmp_path):
     path = tmp_path / "bad.gds"
     path.write_bytes(b"\x00\x06\x00\x02garbage")
     assert template_check.check_cell(str(path), "CASE")
+
+
+def test_text_written_whole_or_not_at_all(tmp_path):
+    print("check: write_text replaces a file and leaves no temporary; into a missing folder it fails and writes nothing")
+    path = tmp_path / "view.lib"
+    path.write_text("old\n")
+    t.write_text(path, "new\n")
+    assert path.read_text() == "new\n"
+    assert sorted(item.name for item in tmp_path.iterdir()) == ["view.lib"]
+    with pytest.raises(OSError):
+        t.write_text(tmp_path / "absent" / "view.lib", "new\n")
+    assert not (tmp_path / "absent").exists()
