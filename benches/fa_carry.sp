@@ -1,0 +1,85 @@
+* dp12t FA_X2 carry input against A and B
+vsupply vdd 0 {vdd}
+
+* buffer A and B through an FA_X2 each, whose CO follows A = B
+xbuffer_a a_in a_in 0 a a_buffer_s vdd 0 FA_X2
+xbuffer_b b_in b_in 0 b b_buffer_s vdd 0 FA_X2
+cbuffer_a a_buffer_s 0 6f
+cbuffer_b b_buffer_s 0 6f
+
+* place a ripple of three and measure the middle cell
+xripple0 ci_in ci_in 0 ci s0 vdd 0 FA_X2
+xdut a b ci co s vdd 0 FA_X2
+xripple2 vdd 0 co co2 s2 vdd 0 FA_X2
+cs0 s0 0 6f
+cs s 0 6f
+cs2 s2 0 6f
+cco2 co2 0 6f
+
+* step A B CI at the middle cell every 2 ns through these vectors:
+*  0 100,  1 101,  2 100,  3 000,  4 010,  5 011,  6 010,  7 110,  8 010,  9 000
+* 10 001, 11 101, 12 001, 13 011, 14 001, 15 000, 16 100, 17 110, 18 100
+va a_in 0 pwl(0 {vdd} 6n {vdd} 6.05n 0 14n 0 14.05n {vdd} 16n {vdd} 16.05n 0
++ 22n 0 22.05n {vdd} 24n {vdd} 24.05n 0 32n 0 32.05n {vdd})
+vb b_in 0 pwl(0 0 8n 0 8.05n {vdd} 18n {vdd} 18.05n 0 26n 0 26.05n {vdd} 28n {vdd} 28.05n 0
++ 34n 0 34.05n {vdd} 36n {vdd} 36.05n 0)
+vci ci_in 0 pwl(0 0 2n 0 2.05n {vdd} 4n {vdd} 4.05n 0 10n 0 10.05n {vdd} 12n {vdd} 12.05n 0
++ 20n 0 20.05n {vdd} 30n {vdd} 30.05n 0)
+
+.control
+tran 5p 38n
+let half = v(vdd)[0] / 2
+
+* measure CI to CO, side states A B = 10 and 01
+meas tran ci_rise_ab10_s trig v(ci) val=$&half td=2n rise=1 targ v(co) val=$&half td=2n rise=1
+meas tran ci_fall_ab10_s trig v(ci) val=$&half td=4n fall=1 targ v(co) val=$&half td=4n fall=1
+meas tran ci_rise_ab01_s trig v(ci) val=$&half td=10n rise=1 targ v(co) val=$&half td=10n rise=1
+meas tran ci_fall_ab01_s trig v(ci) val=$&half td=12n fall=1 targ v(co) val=$&half td=12n fall=1
+
+* measure A to CO, side states B CI = 10 and 01
+meas tran a_rise_bc10_s trig v(a) val=$&half td=14n rise=1 targ v(co) val=$&half td=14n rise=1
+meas tran a_fall_bc10_s trig v(a) val=$&half td=16n fall=1 targ v(co) val=$&half td=16n fall=1
+meas tran a_rise_bc01_s trig v(a) val=$&half td=22n rise=1 targ v(co) val=$&half td=22n rise=1
+meas tran a_fall_bc01_s trig v(a) val=$&half td=24n fall=1 targ v(co) val=$&half td=24n fall=1
+
+* measure B to CO, side states A CI = 01 and 10
+meas tran b_rise_ac01_s trig v(b) val=$&half td=26n rise=1 targ v(co) val=$&half td=26n rise=1
+meas tran b_fall_ac01_s trig v(b) val=$&half td=28n fall=1 targ v(co) val=$&half td=28n fall=1
+meas tran b_rise_ac10_s trig v(b) val=$&half td=34n rise=1 targ v(co) val=$&half td=34n rise=1
+meas tran b_fall_ac10_s trig v(b) val=$&half td=36n fall=1 targ v(co) val=$&half td=36n fall=1
+
+* convert to ps
+let ci_rise_ab10_ps = ci_rise_ab10_s * 1e12
+let ci_fall_ab10_ps = ci_fall_ab10_s * 1e12
+let ci_rise_ab01_ps = ci_rise_ab01_s * 1e12
+let ci_fall_ab01_ps = ci_fall_ab01_s * 1e12
+let a_rise_bc10_ps = a_rise_bc10_s * 1e12
+let a_fall_bc10_ps = a_fall_bc10_s * 1e12
+let a_rise_bc01_ps = a_rise_bc01_s * 1e12
+let a_fall_bc01_ps = a_fall_bc01_s * 1e12
+let b_rise_ac01_ps = b_rise_ac01_s * 1e12
+let b_fall_ac01_ps = b_fall_ac01_s * 1e12
+let b_rise_ac10_ps = b_rise_ac10_s * 1e12
+let b_fall_ac10_ps = b_fall_ac10_s * 1e12
+
+* take each arc at its slowest side state
+let ci_rise_ps = ci_rise_ab10_ps gt ci_rise_ab01_ps ? ci_rise_ab10_ps : ci_rise_ab01_ps
+let ci_fall_ps = ci_fall_ab10_ps gt ci_fall_ab01_ps ? ci_fall_ab10_ps : ci_fall_ab01_ps
+let a_rise_ps = a_rise_bc10_ps gt a_rise_bc01_ps ? a_rise_bc10_ps : a_rise_bc01_ps
+let a_fall_ps = a_fall_bc10_ps gt a_fall_bc01_ps ? a_fall_bc10_ps : a_fall_bc01_ps
+let b_rise_ps = b_rise_ac01_ps gt b_rise_ac10_ps ? b_rise_ac01_ps : b_rise_ac10_ps
+let b_fall_ps = b_fall_ac01_ps gt b_fall_ac10_ps ? b_fall_ac01_ps : b_fall_ac10_ps
+
+* compare CI with the faster of A and B
+let ab_rise_ps = a_rise_ps lt b_rise_ps ? a_rise_ps : b_rise_ps
+let ab_fall_ps = a_fall_ps lt b_fall_ps ? a_fall_ps : b_fall_ps
+let ci_ratio_rise = ci_rise_ps / ab_rise_ps
+let ci_ratio_fall = ci_fall_ps / ab_fall_ps
+
+print ci_rise_ab10_ps ci_rise_ab01_ps ci_fall_ab10_ps ci_fall_ab01_ps
+print a_rise_bc10_ps a_rise_bc01_ps a_fall_bc10_ps a_fall_bc01_ps
+print b_rise_ac01_ps b_rise_ac10_ps b_fall_ac01_ps b_fall_ac10_ps
+print ci_rise_ps ci_fall_ps a_rise_ps a_fall_ps b_rise_ps b_fall_ps ab_rise_ps ab_fall_ps
+print ci_ratio_rise ci_ratio_fall
+.endc
+.end
