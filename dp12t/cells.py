@@ -12,6 +12,10 @@ class Cell:
     drive: int = 0
     # a cell whose outputs are another cell's inner stages, and whose drive names that cell's strength
     stages_of: str = ""
+    # {output: {other output: farads}}: loads held on other outputs while this output's tables are taken
+    held: dict = field(default_factory=dict)
+    # {output: farads}: a max_capacitance below the table's largest load
+    max_capacitance: dict = field(default_factory=dict)
     generator: str = "klayout.db"
     kit_cell: str = ""
     kit_area_um2: float = 0.0
@@ -21,6 +25,10 @@ class Cell:
 
 KIT_ADDER = "sg13g2_and2_1, two sg13g2_xor2_1 and sg13g2_a21o_1, as Yosys maps a full adder"
 MAJORITY = "(A&B)|(CI&(A|B))"
+
+# FAI_X2's SN stage switches only after CON, so SN is characterised with this load on CON, which is
+# also CON's limit: one FAI_X2 CI (10.0 fF at tt) and 5 fF of wire (29 um at 0.173 fF/um)
+FAI_CON_LOAD = 15e-15
 
 CELLS = {
     cell.name: cell
@@ -42,6 +50,8 @@ CELLS = {
             functions={"CON": f"!({MAJORITY})", "SN": "!(A^B^CI)"},
             drive=2,
             stages_of="FA_X2",
+            held={"SN": {"CON": FAI_CON_LOAD}},
+            max_capacitance={"CON": FAI_CON_LOAD},
             generator="klayout.db",
             kit_cell=KIT_ADDER,
             kit_area_um2=50.8032,

@@ -56,11 +56,15 @@ class Job:
     pin: str = ""
     side: dict = field(default_factory=dict)
     shared: list = field(default_factory=list)
+    # outputs whose tables this run gives (all that switch when empty), and loads held on other outputs
+    measured: tuple = ()
+    held: dict = field(default_factory=dict)
     root: Path = Path("build/characterise")
 
     @property
     def name(self):
         states = "".join(f"_{pin}{level}" for pin, level in self.side.items())
+        states += "".join(f"_{output}" for output in self.measured)
         return {"arc": f"{self.pin}{states}", "enable": f"{self.pin}_enable{states}"}.get(self.kind, self.kind)
 
     @property
@@ -69,7 +73,8 @@ class Job:
 
     @property
     def title(self):
-        words = [self.cell.name, self.kind, self.pin, *(f"{pin}={level}" for pin, level in self.side.items())]
+        words = [self.cell.name, self.kind, self.pin, *(f"{pin}={level}" for pin, level in self.side.items()), *self.measured]
+        words += [f"{output} held at {farads * 1e15:g} fF" for output, farads in self.held.items()]
         return " ".join(word for word in words if word) + f" at {self.corner.name}"
 
 
@@ -137,6 +142,10 @@ def plan(cell, corner, netlist_path, root):
     logic.check_cell(cell)
     netlist = switches.read(netlist_path, cell.name)
     check_ports(cell, netlist)
+    for output, farads in cell.max_capacitance.items():
+        if output not in cell.outputs or not loads(cell)[0] <= farads <= loads(cell)[-1]:
+            raise CharacteriseError(f"{cell.name}: max_capacitance {farads * 1e15:g} fF on {output} is not within an output's table "
+                                    f"({loads(cell)[0] * 1e15:g} to {loads(cell)[-1] * 1e15:g} fF)")
     jobs = []
     common = dict(cell=cell, corner=corner, netlist=netlist_path, ports=netlist.ports, root=root)
     for pin in cell.inputs:
@@ -150,13 +159,35 @@ def plan(cell, corner, netlist_path, root):
             elif floating:
                 jobs.append(Job("enable", pin=pin, side=side, shared=[side], **common))
         for sides in by_signature.values():
-            jobs.append(Job("arc", pin=pin, side=sides[0], shared=sides, **common))
+            jobs += arc_jobs(cell, pin, sides, common)
     if cell.inputs:
         jobs.append(Job("pins", **common))
         jobs.append(Job("leakage", **common))
     if cell.three_state:
         jobs.append(Job("off", **common))
     return jobs
+
+
+def arc_jobs(cell, pin, sides, common):
+    """Runs of one arc: one for its outputs together, and one for each output taken with loads held on others."""
+    driven = toggles(cell, pin, sides[0])[0]
+    together = [output for output in driven if output not in cell.held]
+    jobs = []
+    if together:
+        measured = tuple(together) if len(together) < len(driven) else ()
+        jobs.append(Job("arc", pin=pin, side=sides[0], shared=sides, measured=measured, **common))
+    for output in driven:
+        if output in cell.held:
+            unknown = [other for other in cell.held[output] if other not in cell.outputs or other == output]
+            if unknown:
+                raise CharacteriseError(f"{cell.name}: {output} holds a load on {', '.join(unknown)}, which is no other output")
+            jobs.append(Job("arc", pin=pin, side=sides[0], shared=sides, measured=(output,), held=dict(cell.held[output]), **common))
+    return jobs
+
+
+def output_load(job, output, load):
+    """The load on an output in a run whose sweep is at load."""
+    return job.held.get(output, load)
 
 
 # Decks
@@ -189,12 +220,13 @@ def arc_deck(job):
     wanted = [f"v({node(job.pin)})"] + [f"v({node(output)})" for output in cell.outputs] + ["i(vsupply_vdd)"]
     for row, slew in enumerate(SLEWS):
         for column, load in enumerate(loads(cell)):
+            heaviest = max([load, *job.held.values()])
             first = START
-            second = first + ramp(slew) + settle(cell, load, slew)
-            end = second + ramp(slew) + settle(cell, load, slew)
+            second = first + ramp(slew) + settle(cell, heaviest, slew)
+            end = second + ramp(slew) + settle(cell, heaviest, slew)
             windows[row, column] = (first, second, end)
             control.append(f"alter @vin_{node(job.pin)}[pwl] = [ {pwl(pulse(vdd, first, second, slew))} ]")
-            control += [f"alter cload_{node(output)} = {load:.6g}" for output in cell.outputs]
+            control += [f"alter cload_{node(output)} = {output_load(job, output, load):.6g}" for output in cell.outputs]
             control += transient(end, wanted, f"point_{row}_{column}.txt")
     return circuit(job, sources), control, windows, wanted
 
@@ -315,9 +347,10 @@ def measure_arc(job):
     simulate(job, lines, control)
     _, _, before, after = toggles(cell, job.pin, job.side)
     switching = [output for output in cell.outputs if before[output] != after[output]]
+    measured = [output for output in switching if not job.measured or output in job.measured]
     shape = (len(SLEWS), len(loads(cell)))
     found = {output: {edge: {kind: np.zeros(shape) for kind in ("delay", "slew", "energy")} for edge in ("rise", "fall")}
-             for output in switching}
+             for output in measured}
     supply = np.zeros(shape + (2,))
     for (row, column), (first, second, end) in windows.items():
         time_points, columns = measure.read_columns(job.folder / f"point_{row}_{column}.txt", wanted)
@@ -330,14 +363,16 @@ def measure_arc(job):
             charged = 0.0
             for output in switching:
                 output_rising = (after[output] == 1) == rising
+                charged += output_load(job, output, load) * vdd**2 if output_rising else 0.0
+                if output not in measured:
+                    continue
                 volts = columns[f"v({node(output)})"]
                 what = f"{cell.name} {output} ({job.name}, slew {row}, load {column})"
                 edge = "rise" if output_rising else "fall"
                 found[output][edge]["delay"][row, column] = measure.delay(time_points, source, volts, vdd, rising, output_rising, start, stop, what)
                 found[output][edge]["slew"][row, column] = measure.slew(time_points, volts, vdd, output_rising, start, stop, LOWER, UPPER, what)
-                charged += load * vdd**2 if output_rising else 0.0
             # outputs that switch together share the cell's own energy
-            for output in switching:
+            for output in measured:
                 edge = "rise" if (after[output] == 1) == rising else "fall"
                 found[output][edge]["energy"][row, column] = (delivered - charged) / len(switching)
     return dict(outputs=found, supply=supply, before=before, after=after)
@@ -465,7 +500,7 @@ def model(cell, jobs, results, area):
     """Everything the Liberty writer needs for one cell at one corner."""
     pins = {pin: dict(direction="input", timing=[], power=[]) for pin in cell.inputs}
     pins |= {pin: dict(direction="output", timing=[], power=[], function=cell.functions[pin],
-                       three_state=cell.three_state.get(pin)) for pin in cell.outputs}
+                       three_state=cell.three_state.get(pin), max_capacitance=cell.max_capacitance.get(pin)) for pin in cell.outputs}
     entry = dict(name=cell.name, area=area, pins=pins, slews=SLEWS.tolist(), loads=loads(cell).tolist() if cell.outputs else [],
                  leakage=[], cell_leakage=None)
 

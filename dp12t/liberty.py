@@ -145,7 +145,7 @@ def cell_lines(entry):
             if pin.get("three_state"):
                 lines.append(f'      three_state : "{pin["three_state"]}";')
                 lines += capacitance_lines(pin, "      ")
-            lines.append(f"      max_capacitance : {number(loads[-1] / PF)};")
+            lines.append(f"      max_capacitance : {number((pin.get('max_capacitance') or loads[-1]) / PF)};")
             for arc in pin["timing"]:
                 lines += timing_lines(arc, slews, loads, "      ")
             for power in pin["power"]:

@@ -1,4 +1,5 @@
 # Characteriser planning and failures
+import dataclasses
 import os
 import re
 import shutil
@@ -141,6 +142,56 @@ def test_three_state_enable_is_planned(tmp_path):
     kinds = sorted(f"{job.kind} {job.pin} {logic.condition(job.side)}".strip() for job in jobs)
     print(kinds)
     assert kinds == ["arc A EN", "enable EN !A", "enable EN A", "leakage", "off", "pins"]
+
+
+def fai_jobs(tmp_path, cell=None):
+    corner = ngspice.corners(LIMITS)["tt"]
+    netlist = ROOT / "build" / "extracted" / "FAI_X2.spice"
+    assert netlist.is_file(), "build/extracted/FAI_X2.spice is missing: run signoff extract signoff/dp12t.toml FAI_X2"
+    return characterise.plan(cell or cells.CELLS["FAI_X2"], corner, netlist, tmp_path)
+
+
+def test_fai_x2_sum_is_taken_with_con_held(tmp_path):
+    jobs = [job for job in fai_jobs(tmp_path) if job.kind == "arc"]
+    con_load = cells.FAI_CON_LOAD
+    for job in jobs:
+        print(job.title)
+        _, control, _, _ = characterise.arc_deck(job)
+        loads = {output: {line.split("= ")[1] for line in control if line.startswith(f"alter cload_{output.lower()} ")} for output in ("CON", "SN")}
+        if "SN" in job.measured:
+            assert job.measured == ("SN",) and job.held == {"CON": con_load}
+            assert loads["CON"] == {f"{con_load:.6g}"} and len(loads["SN"]) == 7
+        else:
+            assert job.measured == ("CON",) and not job.held
+            assert len(loads["CON"]) == 7
+    # every side state in which SN moves has its own run, and CON's runs are those in which CON moves
+    assert sum("SN" in job.measured for job in jobs) == 12
+    assert sum("CON" in job.measured for job in jobs) == 6
+
+
+def test_cells_without_held_loads_measure_every_output_together(tmp_path):
+    corner = ngspice.corners(LIMITS)["tt"]
+    jobs = characterise.plan(cells.CELLS["FA_X2"], corner, ROOT / "build" / "extracted" / "FA_X2.spice", tmp_path)
+    print(sorted(job.name for job in jobs))
+    assert all(not job.measured and not job.held for job in jobs)
+
+
+@pytest.mark.parametrize("farads, good", [(2e-15, True), (1.99e-15, False), (600e-15, True), (601e-15, False)])
+def test_max_capacitance_within_the_table(tmp_path, farads, good):
+    cell = dataclasses.replace(cells.CELLS["FAI_X2"], max_capacitance={"CON": farads})
+    print(f"check: CON max_capacitance {farads * 1e15:g} fF against a table of 2 to 600 fF")
+    if good:
+        fai_jobs(tmp_path, cell)
+    else:
+        with pytest.raises(CharacteriseError, match="is not within an output's table"):
+            fai_jobs(tmp_path, cell)
+
+
+@pytest.mark.parametrize("held", [{"SN": {"CO": 15e-15}}, {"SN": {"SN": 15e-15}}])
+def test_held_load_on_no_other_output_fails(tmp_path, held):
+    cell = dataclasses.replace(cells.CELLS["FAI_X2"], held=held)
+    with pytest.raises(CharacteriseError, match="which is no other output"):
+        fai_jobs(tmp_path, cell)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
