@@ -16,8 +16,10 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 CHARACTERISER := dp12t/characterise.py dp12t/measure.py dp12t/ngspice.py dp12t/switches.py dp12t/spice.py dp12t/logic.py dp12t/liberty.py dp12t/cells.py dp12t/template.py
 
 ADDERS := FA_X2 FAI_X2
+LOGIC := FA_X2 FAI_X2 MUX2_X4 EINV_X4 INV_X4
+RCX := $(LOGIC:%=build/rcx/%.spice)
 
-.PHONY: all venv views extracted models test unit proof drive signoff update-views clean
+.PHONY: all venv views extracted models rcx test unit proof drive signoff update-views clean
 .DELETE_ON_ERROR:
 
 all: views models
@@ -80,6 +82,12 @@ $(VERILOG) &: build/lib/dp12t_tt_1p20V_25C.lib dp12t/verilog.py dp12t/logic.py d
 
 models: $(LIBS) $(VERILOG)
 
+# the project's own extraction with wire resistance, which signoff cannot make for tapless cells
+build/rcx/%.spice: build/gds/%.gds cells/%.cdl dp12t/rcx.py dp12t/spice.py dp12t/switches.py dp12t/template.py
+	PYTHONPATH=. $(PYTHON) -m dp12t.rcx $* --output build/rcx
+
+rcx: $(RCX)
+
 # mirror adder proofs on the hand CDL and on the extracted netlists
 proof: extracted
 	for cell in $(ADDERS); do \
@@ -103,4 +111,4 @@ test: views
 	@cat signoff/pending
 
 clean:
-	rm -rf build/gds build/lef build/tech build/lclayout build/signoff build/extracted build/characterise build/lib build/verilog
+	rm -rf build/gds build/lef build/tech build/lclayout build/signoff build/extracted build/rcx build/characterise build/lib build/verilog

@@ -30,16 +30,12 @@ def conductance(netlist, levels, node, rail, fixed):
 
     Nets held by a source other than the rail stop the search, so only the network that
     joins node to rail counts, series and parallel and bridged alike."""
-    groups = switches.Groups()
-    for one, other in netlist.wires:
-        groups.join(one, other)
-    node, rail = groups.find(node), groups.find(rail)
-    stops = {groups.find(net) for net in fixed} - {node, rail}
+    stops = set(fixed) - {node, rail}
     edges = []
     for transistor in netlist.transistors:
         if not switches.conducts(transistor, levels.get(transistor.gate)):
             continue
-        one, other = groups.find(transistor.drain), groups.find(transistor.source)
+        one, other = transistor.drain, transistor.source
         if one != other and not {one, other} & stops:
             edges.append((one, other, units(transistor)))
 

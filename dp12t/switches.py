@@ -27,11 +27,11 @@ class Netlist:
     name: str
     ports: list
     transistors: list = field(default_factory=list)
-    wires: list = field(default_factory=list)
+    nets: dict = field(default_factory=dict)
 
 
-def element(netlist, where, line):
-    """Add one element card of the wanted cell."""
+def element(netlist, wires, where, line):
+    """Add one element card of the wanted cell; a resistor that is a wire goes on wires."""
     try:
         words, parameters = split_card(line)
     except ValueError as error:
@@ -59,7 +59,7 @@ def element(netlist, where, line):
         except ValueError as error:
             raise NetlistError(f"{where}: resistor {words[0]}: {error}") from None
         if ohms < OPEN_OHMS:
-            netlist.wires.append((words[1], words[2]))
+            wires.append((words[1], words[2]))
     elif head[0] in "cd":
         if len(words) < 3:
             raise NetlistError(f"{where}: {words[0]} needs two nodes")
@@ -77,7 +77,7 @@ def read(path, cell):
         cards = logical_lines(text)
     except ValueError as error:
         raise NetlistError(f"{path}: {error}") from None
-    netlist, current = None, None
+    netlist, current, wires = None, None, []
     for count, line in cards:
         where = f"{path}:{count}"
         words = line.split()
@@ -110,12 +110,35 @@ def read(path, cell):
         # cards of the wanted cell
         if head.startswith("."):
             raise NetlistError(f"{where}: {words[0]} inside .subckt {cell}")
-        element(netlist, where, line)
+        element(netlist, wires, where, line)
     if current is not None:
         raise NetlistError(f"{path}: .subckt {current} has no .ends")
     if netlist is None:
         raise NetlistError(f"{path} has no .subckt {cell}")
+    join(netlist, wires)
     return netlist
+
+
+def join(netlist, wires):
+    """Make each group of nodes that wires join one net, named after its port where it has one.
+
+    A rail or input behind a wire must be that source itself. As nodes of their own, the pieces
+    of a rail in Magic's resistor network settled to 'x' through every undecided channel."""
+    groups = Groups()
+    for one, other in wires:
+        groups.join(one, other)
+    members = {}
+    for node in list(groups.parent):
+        members.setdefault(groups.find(node), []).append(node)
+    for nodes in members.values():
+        ports = [port for port in netlist.ports if port in nodes]
+        if len(ports) > 1:
+            raise NetlistError(f"{netlist.name}: resistors join ports {ports[0]} and {ports[1]}")
+        net = ports[0] if ports else min(nodes, key=lambda node: (len(node), node))
+        netlist.nets |= {node: net for node in nodes}
+    for transistor in netlist.transistors:
+        transistor.drain, transistor.gate, transistor.source = (
+            netlist.nets.get(node, node) for node in (transistor.drain, transistor.gate, transistor.source))
 
 
 def conducts(transistor, gate):
@@ -129,14 +152,12 @@ def levels(netlist, fixed):
 
     Rails and inputs are sources, so no group is joined through them."""
     values = {node: "x" for transistor in netlist.transistors for node in (transistor.drain, transistor.source, transistor.gate)}
-    values.update({node: "x" for pair in netlist.wires for node in pair})
     values.update(fixed)
     for _ in range(2 * len(values) + 2):
         sure, maybe = Groups(), Groups()
         sure_drives, maybe_drives = {}, {}
-        channels = [(one, other, True) for one, other in netlist.wires]
-        channels += [(transistor.drain, transistor.source, conducts(transistor, values[transistor.gate]))
-                     for transistor in netlist.transistors]
+        channels = [(transistor.drain, transistor.source, conducts(transistor, values[transistor.gate]))
+                    for transistor in netlist.transistors]
         for one, other, on in channels:
             if on is False:
                 continue
@@ -178,7 +199,6 @@ def paths(netlist, values, fixed, ends):
     A conducting branch that ends at a floating node still loads the node it hangs on, so it counts."""
     edges = [(transistor.name, transistor.drain, transistor.source) for transistor in netlist.transistors
              if conducts(transistor, values.get(transistor.gate))]
-    edges += [(f"wire {one} {other}", one, other) for one, other in netlist.wires]
     reached, frontier = set(ends), list(ends)
     while frontier:
         node = frontier.pop()

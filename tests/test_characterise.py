@@ -118,8 +118,48 @@ def test_branch_hung_on_a_switching_node_is_repeated():
 def test_switch_levels_of_clocked_mux():
     netlist = switches.read(CASES / "clocked_mux.spice", "CMUX")
     levels = switches.levels(netlist, RAILS | {"D0": 1, "D1": 0, "S": 0})
-    assert (levels["SN"], levels["XN"], levels["X"], levels["X_1"]) == (1, 0, 1, 1)
+    assert (levels["SN"], levels["XN"], levels["X"]) == (1, 0, 1)
     assert levels["PS1"] == 0
+    assert netlist.nets["X_1"] == "X"
+
+
+def in_pieces(text):
+    """The netlist with every transistor terminal on a piece of its own, each net's pieces wired in a chain from its own node.
+
+    Magic's resistance extraction hangs a rail's transistors on such a chain, reached from the rail only through other pieces."""
+    lines, last, wires = [], {}, []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "Xx":
+            pieces = []
+            for node in words[1:4]:
+                piece = f"{node}.t{len(wires)}"
+                wires.append(f"R{len(wires)} {last.get(node, node)} {piece} 17")
+                last[node] = piece
+                pieces.append(piece)
+            line = " ".join([words[0], *pieces, *words[4:]])
+        lines.append(line)
+    return "\n".join(lines).replace(".ends", "\n".join(wires) + "\n.ends")
+
+
+def test_resistor_pieces_read_as_their_net(tmp_path):
+    path = tmp_path / "clocked_mux.spice"
+    path.write_text(in_pieces((CASES / "clocked_mux.spice").read_text()))
+    netlist = switches.read(path, "CMUX")
+    print(f"check: {len(netlist.nets)} pieces read as {len(set(netlist.nets.values()))} nets, "
+          "with the levels and side-state groups of the netlist without pieces")
+    assert all(net == piece.partition(".t")[0] for piece, net in netlist.nets.items() if ".t" in piece)
+    levels = switches.levels(netlist, RAILS | {"D0": 1, "D1": 0, "S": 0})
+    assert (levels["SN"], levels["XN"], levels["X"], levels["PS1"]) == (1, 0, 1, 0)
+    for pin in ("D0", "D1", "S"):
+        assert signatures(path, "CMUX", ["D0", "D1", "S"], ["X"], pin) == signatures(CASES / "clocked_mux.spice", "CMUX", ["D0", "D1", "S"], ["X"], pin)
+
+
+def test_resistor_between_ports_fails(tmp_path):
+    path = tmp_path / "clocked_mux.spice"
+    path.write_text((CASES / "clocked_mux.spice").read_text().replace("R0 X X_1 0.5", "R0 X D0 0.5"))
+    with pytest.raises(switches.NetlistError, match="resistors join ports D0 and X"):
+        switches.read(path, "CMUX")
 
 
 def test_plan_of_every_cell_with_inputs():
