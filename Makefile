@@ -63,7 +63,7 @@ update-views: views models
 	cp $(LIBS) lib/
 	cp $(VERILOG) verilog/
 
-unit: views models
+unit: views models extracted rcx
 	$(PYTHON) -m pytest tests -q -rxs
 
 # netlists that signoff simulates, for the proofs and the characteriser

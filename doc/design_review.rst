@@ -55,8 +55,8 @@ The plan was reviewed before any design work. Each finding below keeps the numbe
    * - 9
      - The carry ratio had no margin at the planned sizes.
      - medium
-     - Binding rows at 0.98, stretch rows at 0.90, carry stage sized on the extracted netlist.
-     - Step 5 (``fa_carry`` at tt and ss).
+     - Binding rows at 0.98, stretch rows at 0.90. Every input of the measured cell is driven by a neighbouring cell's output at one slew.
+     - ``benches/fa_carry.sp`` in ``signoff run``, rows ``ci_faster_rise`` and ``ci_faster_fall`` at tt and ss. The ratios are in doc/carry.rst with the run that made them.
    * - 10
      - The FA_X2 area goal was below the kit's own area.
      - medium
@@ -70,8 +70,8 @@ The plan was reviewed before any design work. Each finding below keeps the numbe
    * - 12
      - The CI-outermost fault's build ran characterisation, which refuses the faulty layout.
      - medium
-     - The fault's build regenerates FA_X2's GDS only.
-     - Step 5 (the fault entries).
+     - The fault's build regenerates FA_X2's GDS only, with ``layout/generate.py``.
+     - The ``faults`` check of ``signoff run``: ``ci_outermost_lvs`` is caught by ``lvs:FA_X2``, and the spec entries by the ``fa_carry`` rows they break (doc/carry.rst).
    * - 13
      - MUX2_X4 cannot match the kit's mux2_1 area.
      - medium
@@ -82,3 +82,29 @@ The plan was reviewed before any design work. Each finding below keeps the numbe
      - high
      - Layout netlists name devices ``nmos`` and ``pmos``, and the finishing step draws pin bars that two Metal2 tracks reach.
      - ``tests/test_fingers.py`` loads each layout netlist as lclayout does and compares its NMOS and PMOS counts and sizes with the CDL, for INV_X4 and for the netlists that FA_X2's and FAI_X2's drawings write. The lvs and lef checks of ``signoff run`` judge the devices and pins.
+   * - 15
+     - SN's tables taken with CON at its 0.6 pF max_capacitance would add more than 2 ns of CI to CON to every sum path.
+     - high
+     - CON's max_capacitance is 15 fF, one FAI_X2 CI and 5 fF of wire, and SN's tables are taken with CON held at exactly that load. signoff's ``arcs`` loads CON like SN, so its SN items stand in a pending row whose reason starts with 'tool:'.
+     - ``tests/test_fai_sum_load.py``: SN's tables against a second simulation with CON at 15 fF at two table points (within 3 %), and CI to SN of a three-bit FAI_X2 ripple in ngspice against OpenSTA on the same netlist (within 5 % or 2 ps).
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification gave the case below. It was simulated on the extracted FAI_X2 at tt before the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - FAI_X2's SN switches only after CON, but its tables were taken with CON carrying SN's own load, so SN's delay in a chain did not follow the tables. With A high, B low, a 96.6 ps CI edge and 20 fF on SN, CI to SN was 283.8/311.1 ps (rise/fall) with CON at 15 fF and 303.3/343.9 ps with CON at 20 fF, which the tables committed at c80d4e0 gave as 303.4/344.1 ps.
+     - high
+     - As finding 15: SN's tables with CON held at 15 fF, which is also CON's max_capacitance.
+     - As finding 15. The ripple check gives CI0 to SN1 of 344.9/359.9 ps in ngspice and 337.0/352.4 ps in OpenSTA (``tests/test_fai_sum_load.py`` at commit cf74925).
+

@@ -30,6 +30,25 @@ The Python packages are pinned in `requirements.txt`. lclayout 0.0.18 runs with 
 
 `make models` extracts every cell with `signoff extract`, so the characteriser reads exactly the netlists that sign-off simulates, and runs ngspice on them at the two corners of the locked limits (tt at 1.20 V and 25 C, ss at 1.08 V and 125 C with worst-case resistors and capacitors). One ngspice process with one thread sweeps all 7 slews by 7 loads of an arc, in its own folder under `build/characterise/`, and as many arcs run at once as `nproc` gives. Delays are taken at 50 %, slews from 20 % to 80 %, and the input is a straight ramp. The loads are 1, 4, 10, 24, 55, 130 and 300 fF times the cell's drive.
 
+### Wire resistance
+
+The plan extracts every logic cell with wire resistance (`parasitics = "rc"`), but `signoff extract` refuses the resistance extraction of every dp12t logic cell. dp12t's cells are tapless, so the NWell under the PMOS devices touches nothing inside a cell. signoff's capacitance-only path names that well VDD, as the row's TAP will tie it, while its resistance path leaves the well as a net of its own and stops with "Magic changed the circuit: ... port VDD lacks 14 sg13_lv_pmos body". The configuration therefore keeps every cell capacitance-only, the kit's cells in the benches included, and the row `tool:pex:rc` in `signoff/pending` holds the item open.
+
+`python -m dp12t.rcx CELL` (`make rcx`) stands in. It runs Magic's resistance extraction on the cell's GDS itself, ties the NWell to VDD and the substrate to VSS, takes the capacitors from Magic's capacitance-only run of the same cell, and writes `build/rcx/CELL.spice`. It fails if the devices, their sizes and connections or the total capacitance differ from the capacitance-only run. `tests/test_rc_against_liberty.py` simulates one table point of two arcs on both netlists and requires the committed tt Liberty, which comes from the capacitance-only netlists, to lie within the `arcs` check's bound (5 % or 2 ps) of the rc netlist too. At commit c492d77 it printed:
+
+| Arc at tt, 96.6 ps input | Load | Liberty (c) | ngspice on c | ngspice on rc |
+|---|---|---|---|---|
+| FA_X2 CI to CO rise, A=1 B=0 | 20 fF | 133.94 ps | 133.90 ps | 135.30 ps |
+| FA_X2 CI to CO fall, A=1 B=0 | 20 fF | 167.93 ps | 167.95 ps | 170.32 ps |
+| INV_X4 A to Y rise | 40 fF | 76.38 ps | 76.37 ps | 77.13 ps |
+| INV_X4 A to Y fall | 40 fF | 71.06 ps | 71.20 ps | 72.02 ps |
+
+Wire resistance adds 1.0 to 1.4 % here. A hand estimate for INV_X4, 15 ohm of poly from A to the gates times their 10.9 fF and 9.6 ohm from the drains to Y times the load, gives 0.44 to 0.56 ps against the 0.76 to 0.82 ps simulated. The rest comes from the contacts to the rails, about 7 ohm on each, which weaken the drive. The characteriser, run on the rc netlists at commit 47b5edf, gave 77.15 and 71.88 ps for INV_X4 at the same point.
+
+The characterisation of all eight cells at tt and ss on 2 workers took 960 s of wall time on the capacitance-only netlists and 817 s on the rc netlists, on 19 December 2026 with other simulations sharing the machine, so the two times differ by noise more than by the netlists. ngspice time for FA_X2 and INV_X4 at tt was 434 s on the capacitance-only netlists and 470 s on the rc netlists.
+
+### Tables
+
 An arc whose output depends on a side input gets one table for each side state with its `when`, and its unconditioned table holds the greatest delay and slew of those states at each point. Leakage is given for every input state, and pin capacitance for rising and falling inputs. EINV_X4's ZN capacitance is measured with the driver off. Its disable time runs from EN's 50 % point until the driver's current has fallen to 10 % of its starting value, with ZN held 10 % off its rail through 1 ohm, because signoff does not simulate disable arcs.
 
 Each `rise_power` and `fall_power` table holds half of the energy that VDD delivers over one rise and one fall of the output at that point, less C V^2 of the load, so both tables of an arc are equal. The supply charge of a single edge includes gate charge that the other edge returns to VDD. Booked on its own edge, as in the tt Liberty committed at a29dffe, INV_X4's energy at its first table point (18.6 ps, 4 fF) was 13.33 fJ on the rise and -3.98 fJ on the fall. The kit's cells split their energy about evenly between the edges, so the even split keeps dp12t's figures comparable with theirs, and the rise-plus-fall total is unchanged. Toggles that move no output are booked the same way on the input pin. EINV_X4's enable arcs carry the energy of the enabling edge only, because the disabling edge is not characterised.
