@@ -17,6 +17,14 @@ csn sn 0 6f
 csn2 sn2 0 6f
 ccon2 con2 0 6f
 
+* Pad B and CI to the load of A, the heaviest pin, so that the three drivers switch their inputs at
+* one slew. The tt Liberty gives A 13.43 fF, B 12.98 fF and CI 9.96 fF. The same pads serve at ss,
+* where the pins are 12.95, 12.47 and 9.60 fF and the differences are within about 0.1 fF of these.
+* B still switches 2 to 3 ps slower than A at tt, because its load on these edges is above A's
+* although its Liberty figure, an average over every side state, is lower.
+cpad_b b 0 0.45f
+cpad_ci ci 0 3.47f
+
 * step A B CI at the middle cell every 2 ns through these vectors (the sources are their inverses):
 *  0 100,  1 101,  2 100,  3 000,  4 010,  5 011,  6 010,  7 110,  8 010,  9 000
 * 10 001, 11 101, 12 001, 13 011, 14 001, 15 000, 16 100, 17 110, 18 100
@@ -30,6 +38,16 @@ vci ci_in 0 pwl(0 {vdd} 2n {vdd} 2.05n 0 4n 0 4.05n {vdd} 10n {vdd} 10.05n 0 12n
 .control
 tran 5p 38n
 let half = v(vdd)[0] / 2
+let low = v(vdd)[0] * 0.2
+let high = v(vdd)[0] * 0.8
+
+* measure the 20-80 % transition of each input at the middle cell, first edge of its window
+meas tran ci_slew_rise_s trig v(ci) val=$&low td=2n rise=1 targ v(ci) val=$&high td=2n rise=1
+meas tran ci_slew_fall_s trig v(ci) val=$&high td=4n fall=1 targ v(ci) val=$&low td=4n fall=1
+meas tran a_slew_rise_s trig v(a) val=$&low td=14n rise=1 targ v(a) val=$&high td=14n rise=1
+meas tran a_slew_fall_s trig v(a) val=$&high td=16n fall=1 targ v(a) val=$&low td=16n fall=1
+meas tran b_slew_rise_s trig v(b) val=$&low td=26n rise=1 targ v(b) val=$&high td=26n rise=1
+meas tran b_slew_fall_s trig v(b) val=$&high td=28n fall=1 targ v(b) val=$&low td=28n fall=1
 
 * measure CI to CON, side states A B = 10 and 01; rise and fall name the edge of CON
 meas tran ci_fall_ab10_s trig v(ci) val=$&half td=2n rise=1 targ v(con) val=$&half td=2n fall=1
@@ -50,6 +68,12 @@ meas tran b_fall_ac10_s trig v(b) val=$&half td=34n rise=1 targ v(con) val=$&hal
 meas tran b_rise_ac10_s trig v(b) val=$&half td=36n fall=1 targ v(con) val=$&half td=36n rise=1
 
 * convert to ps
+let ci_slew_rise_ps = ci_slew_rise_s * 1e12
+let ci_slew_fall_ps = ci_slew_fall_s * 1e12
+let a_slew_rise_ps = a_slew_rise_s * 1e12
+let a_slew_fall_ps = a_slew_fall_s * 1e12
+let b_slew_rise_ps = b_slew_rise_s * 1e12
+let b_slew_fall_ps = b_slew_fall_s * 1e12
 let ci_rise_ab10_ps = ci_rise_ab10_s * 1e12
 let ci_fall_ab10_ps = ci_fall_ab10_s * 1e12
 let ci_rise_ab01_ps = ci_rise_ab01_s * 1e12
@@ -77,6 +101,7 @@ let ab_fall_ps = a_fall_ps lt b_fall_ps ? a_fall_ps : b_fall_ps
 let ci_ratio_rise = ci_rise_ps / ab_rise_ps
 let ci_ratio_fall = ci_fall_ps / ab_fall_ps
 
+print ci_slew_rise_ps a_slew_rise_ps b_slew_rise_ps ci_slew_fall_ps a_slew_fall_ps b_slew_fall_ps
 print ci_rise_ab10_ps ci_rise_ab01_ps ci_fall_ab10_ps ci_fall_ab01_ps
 print a_rise_bc10_ps a_rise_bc01_ps a_fall_bc10_ps a_fall_bc01_ps
 print b_rise_ac01_ps b_rise_ac10_ps b_fall_ac01_ps b_fall_ac10_ps

@@ -14,9 +14,11 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "carry_chain"
 # the bench's launch ramp is 50 ps from rail to rail, so 30 ps from 20 % to 80 %
 TRANSITION_PS = 30
-# a factor of 2 lies far outside this; exchanging rise and fall gives 0.75 at tt, just outside
+# a factor of 2 lies far outside this; exchanging rise and fall gives 0.72 at tt, just outside
 TOLERANCE = 0.20
 FIRST, LAST = 2, 6
+# bits FIRST and LAST are a21oi_1, whose carry input is A1
+CARRY_PIN = "A1"
 EDGES = ("rise", "fall")
 POINT = re.compile(r"^\s*(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+([v^])\s+(\S+)\s+\(\w+\)\s*$")
 
@@ -57,7 +59,7 @@ def per_bit(points, edge):
     """Delay a bit from the carry at bit FIRST to the carry at bit LAST, both taking the launch's edge."""
     ends = []
     for bit in (FIRST, LAST):
-        pin = f"xkit_bit{bit}/A2"
+        pin = f"xkit_bit{bit}/{CARRY_PIN}"
         if pin not in points:
             raise ValueError(f"the path has no arrival at {pin}")
         if points[pin][1] != edge:
@@ -106,8 +108,8 @@ def bench_figures(text):
 def test_sta_report_read():
     delays = sta_per_bit((CASES / "sta_good.txt").read_text())
     print(f"rise {delays['rise']:.2f} ps, fall {delays['fall']:.2f} ps a bit")
-    assert delays["rise"] == pytest.approx((891.56 - 375.18) / 4)
-    assert delays["fall"] == pytest.approx((747.16 - 297.58) / 4)
+    assert delays["rise"] == pytest.approx((889.47 - 373.67) / 4)
+    assert delays["fall"] == pytest.approx((714.78 - 287.24) / 4)
 
 
 @pytest.mark.parametrize("name", ["sta_cut.txt", "sta_no_bit6.txt", "sta_swapped.txt", "sta_garbled.txt", "sta_ns.txt",
@@ -121,7 +123,7 @@ def test_bad_sta_report_fails(name):
 def test_bench_log_read():
     figures = bench_figures((CASES / "run_good.out").read_text())
     print(figures)
-    assert figures == {"rise": 113.360475, "fall": 97.1171, "mean": 105.2387875}
+    assert figures == {"rise": 113.5537, "fall": 93.33265, "mean": 103.443175}
 
 
 @pytest.mark.parametrize("name", ["run_failed.out", "run_garbled.out", "run_twice.out", "run_nan.out", "empty.txt"])
@@ -138,27 +140,38 @@ def test_run_folder_missing_fails():
 
 # the comparison
 
+def run_sta(folder, liberty):
+    """Per-bit delays of the kit chain from OpenSTA with the given Liberty, run in folder."""
+    folder.mkdir()
+    script = Template((CASES / "kit_chain.tcl").read_text()).substitute(
+        liberty=liberty, netlist=CASES / "kit_chain.v", transition=TRANSITION_PS)
+    (folder / "kit_chain.tcl").write_text(script)
+    done = subprocess.run(["sta", "-no_init", "-exit", "kit_chain.tcl"], cwd=folder, capture_output=True, text=True)
+    (folder / "sta.log").write_text(done.stdout + done.stderr)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    assert not re.search(r"(?m)^(Error|Warning)", done.stdout + done.stderr), done.stdout + done.stderr
+    delays = sta_per_bit(done.stdout)
+    delays["mean"] = (delays["rise"] + delays["fall"]) / 2
+    return delays
+
+
 def test_kit_chain_against_sta(tmp_path):
     assert shutil.which("sta"), "OpenSTA (sta) is not on PATH"
     assert shutil.which("signoff"), "signoff is not on PATH"
+    print(f"sta: input transition {TRANSITION_PS} ps, bits {FIRST} to {LAST}")
 
-    # strip the capacitance ranges, since OpenSTA takes the top of each range in a max path
+    # Judge the bench against a copy of the kit Liberty without its rise_ and fall_capacitance_range
+    # lines. OpenSTA takes the top of each range in place of the nominal pin capacitance on a max path,
+    # and with the file as it is gives 140.1 ps rise, 118.2 ps fall and 129.2 ps mean a bit at tt,
+    # 10 % above the nominal figures, so the bench comes to 0.81, 0.79 and 0.80 of them and the fall
+    # would miss the tolerance. Those figures are printed and not judged.
+    print("sta: kit tt Liberty as it is, top of each capacitance range")
+    as_is = run_sta(tmp_path / "as_is", kit_liberty())
     print("sta: kit tt Liberty without capacitance ranges, nominal pin capacitance")
     liberty = tmp_path / "kit_typ.lib"
     liberty.write_text("".join(line for line in kit_liberty().read_text().splitlines(keepends=True)
                                if "capacitance_range" not in line))
-
-    # run OpenSTA on the kit chain
-    script = Template((CASES / "kit_chain.tcl").read_text()).substitute(
-        liberty=liberty, netlist=CASES / "kit_chain.v", transition=TRANSITION_PS)
-    (tmp_path / "kit_chain.tcl").write_text(script)
-    print(f"sta: input transition {TRANSITION_PS} ps, bits {FIRST} to {LAST}")
-    done = subprocess.run(["sta", "-no_init", "-exit", "kit_chain.tcl"], cwd=tmp_path, capture_output=True, text=True)
-    (tmp_path / "sta.log").write_text(done.stdout + done.stderr)
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    assert not re.search(r"(?m)^(Error|Warning)", done.stdout + done.stderr), done.stdout + done.stderr
-    sta = sta_per_bit(done.stdout)
-    sta["mean"] = (sta["rise"] + sta["fall"]) / 2
+    sta = run_sta(tmp_path / "nominal", liberty)
 
     # simulate the bench at tt; a missed chain_beats_kit row exits 1, which is no failure of the run
     print("signoff sim signoff/dp12t.toml carry_chain --corner tt")
@@ -173,8 +186,9 @@ def test_kit_chain_against_sta(tmp_path):
 
     # compare each launch and the mean
     for name in (*EDGES, "mean"):
-        ratio = bench[name] / sta[name]
-        print(f"{name}: bench {bench[name]:.2f} ps, OpenSTA {sta[name]:.2f} ps a bit, bench over OpenSTA {ratio:.3f}")
+        print(f"{name}: bench {bench[name]:.2f} ps, OpenSTA {sta[name]:.2f} ps a bit, bench over OpenSTA "
+              f"{bench[name] / sta[name]:.3f}; Liberty as it is {as_is[name]:.2f} ps, bench over it "
+              f"{bench[name] / as_is[name]:.3f} (not judged)")
     for name in (*EDGES, "mean"):
         assert abs(bench[name] / sta[name] - 1) <= TOLERANCE, f"{name}: bench and OpenSTA differ by more than {TOLERANCE:.0%}"
 

@@ -12,6 +12,6 @@ report_units
 
 # report both launches through bit 6; the driver inverts, so a falling input launches a rising carry 0
 puts "launch: rise"
-report_checks -unconstrained -fall_from [get_ports kit_launch] -through [get_pins xkit_bit6/A2] -fields {input_pins} -digits 2
+report_checks -unconstrained -fall_from [get_ports kit_launch] -through [get_pins xkit_bit6/A1] -fields {input_pins} -digits 2
 puts "launch: fall"
-report_checks -unconstrained -rise_from [get_ports kit_launch] -through [get_pins xkit_bit6/A2] -fields {input_pins} -digits 2
+report_checks -unconstrained -rise_from [get_ports kit_launch] -through [get_pins xkit_bit6/A1] -fields {input_pins} -digits 2

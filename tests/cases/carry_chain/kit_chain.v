@@ -8,15 +8,15 @@ module kit_chain (kit_launch);
 
   // driver, eight bits and the load bit, p = 1 and g = 0
   sg13g2_o21ai_1 xkit_driver (.Y(kit_carry0), .A1(1'b0), .A2(kit_launch), .B1(1'b1));
-  sg13g2_a21oi_1 xkit_bit0 (.Y(kit_carry1), .A1(1'b1), .A2(kit_carry0), .B1(1'b0));
+  sg13g2_a21oi_1 xkit_bit0 (.Y(kit_carry1), .A1(kit_carry0), .A2(1'b1), .B1(1'b0));
   sg13g2_o21ai_1 xkit_bit1 (.Y(kit_carry2), .A1(1'b0), .A2(kit_carry1), .B1(1'b1));
-  sg13g2_a21oi_1 xkit_bit2 (.Y(kit_carry3), .A1(1'b1), .A2(kit_carry2), .B1(1'b0));
+  sg13g2_a21oi_1 xkit_bit2 (.Y(kit_carry3), .A1(kit_carry2), .A2(1'b1), .B1(1'b0));
   sg13g2_o21ai_1 xkit_bit3 (.Y(kit_carry4), .A1(1'b0), .A2(kit_carry3), .B1(1'b1));
-  sg13g2_a21oi_1 xkit_bit4 (.Y(kit_carry5), .A1(1'b1), .A2(kit_carry4), .B1(1'b0));
+  sg13g2_a21oi_1 xkit_bit4 (.Y(kit_carry5), .A1(kit_carry4), .A2(1'b1), .B1(1'b0));
   sg13g2_o21ai_1 xkit_bit5 (.Y(kit_carry6), .A1(1'b0), .A2(kit_carry5), .B1(1'b1));
-  sg13g2_a21oi_1 xkit_bit6 (.Y(kit_carry7), .A1(1'b1), .A2(kit_carry6), .B1(1'b0));
+  sg13g2_a21oi_1 xkit_bit6 (.Y(kit_carry7), .A1(kit_carry6), .A2(1'b1), .B1(1'b0));
   sg13g2_o21ai_1 xkit_bit7 (.Y(kit_carry8), .A1(1'b0), .A2(kit_carry7), .B1(1'b1));
-  sg13g2_a21oi_1 xkit_load (.Y(kit_load_carry), .A1(1'b1), .A2(kit_carry8), .B1(1'b0));
+  sg13g2_a21oi_1 xkit_load (.Y(kit_load_carry), .A1(kit_carry8), .A2(1'b1), .B1(1'b0));
 
   // one xor2_1 input on every carry, B = p on even bits and !p on odd bits
   sg13g2_xor2_1 xkit_xor0 (.X(kit_sum0), .A(kit_carry0), .B(1'b1));
