@@ -17,13 +17,12 @@ csn sn 0 6f
 csn2 sn2 0 6f
 ccon2 con2 0 6f
 
-* Pad B and CI to the load of A, the heaviest pin, so that the three drivers switch their inputs at
-* one slew. The tt Liberty gives A 13.43 fF, B 12.98 fF and CI 9.96 fF. The same pads serve at ss,
-* where the pins are 12.95, 12.47 and 9.60 fF and the differences are within about 0.1 fF of these.
-* B still switches 2 to 3 ps slower than A at tt, because its load on these edges is above A's
-* although its Liberty figure, an average over every side state, is lower.
-cpad_b b 0 0.45f
-cpad_ci ci 0 3.47f
+* Pad A and CI so that the three drivers switch the measured cell's inputs at one slew, which the
+* printed slews show. The pins load their drivers unequally (A 13.4 fF, B 12.9 fF, CI 9.9 fF in the tt
+* Liberty, averaged over every side state); on the edges measured here B is the heaviest, so A and CI
+* are padded up to it, and the same pads serve at ss.
+cpad_a a 0 0.6f
+cpad_ci ci 0 4.1f
 
 * step A B CI at the middle cell every 2 ns through these vectors (the sources are their inverses):
 *  0 100,  1 101,  2 100,  3 000,  4 010,  5 011,  6 010,  7 110,  8 010,  9 000

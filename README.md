@@ -34,7 +34,7 @@ The Python packages are pinned in `requirements.txt`. lclayout 0.0.18 runs with 
 
 The plan extracts every logic cell with wire resistance (`parasitics = "rc"`), but `signoff extract` refuses the resistance extraction of every dp12t logic cell. dp12t's cells are tapless, so the NWell under the PMOS devices touches nothing inside a cell. signoff's capacitance-only path names that well VDD, as the row's TAP will tie it, while its resistance path leaves the well as a net of its own and stops with "Magic changed the circuit: ... port VDD lacks 14 sg13_lv_pmos body". The configuration therefore keeps every cell capacitance-only, the kit's cells in the benches included, and the row `tool:pex:rc` in `signoff/pending` holds the item open.
 
-`python -m dp12t.rcx CELL` (`make rcx`) stands in. It runs Magic's resistance extraction on the cell's GDS itself, ties the NWell to VDD and the substrate to VSS, takes the capacitors from Magic's capacitance-only run of the same cell, and writes `build/rcx/CELL.spice`. It fails if the devices, their sizes and connections or the total capacitance differ from the capacitance-only run. `tests/test_rc_against_liberty.py` simulates one table point of two arcs on both netlists and requires the committed tt Liberty, which comes from the capacitance-only netlists, to lie within the `arcs` check's bound (5 % or 2 ps) of the rc netlist too. At commit c492d77 it printed:
+`python -m dp12t.rcx CELL` (`make rcx`) stands in. It runs Magic's resistance extraction on the cell's GDS itself, ties the NWell to VDD and the substrate to VSS, takes the capacitors from Magic's capacitance-only run of the same cell, and writes `build/rcx/CELL.spice`. It fails if the devices, their sizes and connections or the total capacitance differ from the capacitance-only run. `tests/test_rc_against_liberty.py` simulates one table point of two arcs on both netlists and requires the committed tt Liberty, which comes from the capacitance-only netlists, to lie within the `arcs` check's bound (5 % or 2 ps) of the rc netlist too. At commit da8411d it printed:
 
 | Arc at tt, 96.6 ps input | Load | Liberty (c) | ngspice on c | ngspice on rc |
 |---|---|---|---|---|
@@ -69,6 +69,9 @@ The characteriser prints the ngspice time of each cell and corner and its total 
 | `arcs` allows a factor of 1.35 on pin capacitance, so rise and fall capacitance exchanged pass it | `test_einv_x4_en_capacitance_against_second_simulation` compares EINV_X4 EN's rise and fall capacitance at tt with a deck written apart from the characteriser, within 3 %, where the two edges differ by 8 % |
 | `lvs` passes a cell whose schematic and layout lost the same finger, and no check ties a drive name to its output stage | `python -m dp12t.drive` takes each output's weakest pull-down and pull-up over every input state from the CDL, in units of the kit's `_1` inverter, and requires the drive in the cell table within 5 %. FAI_X2's outputs are compared with FA_X2's inner CON and SN stages, whose strength its name gives |
 | `arcs` compares only the rise-plus-fall energy and leakage within a factor of 1.35, and does not simulate disable arcs | INV_X4's energy and leakage are compared with second simulations within 3 %, and EINV_X4's disable time within 3 % or 2 ps, in `tests/test_characterise_figures.py` |
+| `pex` cannot extract a tapless logic cell with wire resistance (row `tool:pex:rc`) | `dp12t.rcx` extracts the logic cells with wire resistance, and `tests/test_rc_against_liberty.py` holds the tt Liberty within 5 % or 2 ps of the rc netlist at one point of FA_X2 CI to CO and INV_X4 A to Y |
+| `arcs` loads CON with SN's table load, so it cannot judge SN's tables, which are taken with CON at 15 fF (row `dp12t:arcs:FAI_X2/*-SN*`) | `tests/test_fai_sum_load.py` simulates CI to SN with CON at 15 fF at two table points within 3 %, and compares one sum delay of a three-bit ripple with OpenSTA within 5 % or 2 ps |
+| the kit chain's per-bit delay in `carry_chain` has no second method | `tests/test_kit_chain_sta.py` times the same kit chain in OpenSTA with the kit's tt Liberty and compares it with the bench within 20 % |
 
 Planted bugs for these stand in `tests/faults/`, and the tests apply them to a copy.
 
@@ -76,7 +79,7 @@ Planted bugs for these stand in `tests/faults/`, and the tests apply them to a c
 
 | Folder | Contents |
 |---|---|
-| `dp12t/` | cell table, row template, layout finishing, LEF writer, proofs, drive check, characteriser, Liberty and Verilog writers |
+| `dp12t/` | cell table, row template, layout finishing, LEF writer, proofs, drive check, own rc extraction, characteriser, Liberty and Verilog writers |
 | `cells/` | hand-written CDL schematics |
 | `layout/` | generator sources and `generate.py` |
 | `tech/` | lclayout technology file and its generator |
