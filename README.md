@@ -87,7 +87,7 @@ Planted bugs for these stand in `tests/faults/`, and the tests apply them to a c
 | `lib/`, `verilog/` | committed Liberty at tt and ss, Verilog models |
 | `benches/` | signoff benches |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `doc/` | row template and cell table, design-review table |
+| `doc/` | row template and cell table, design-review table, carry-chain figures |
 | `tests/` | unit tests, `cases/` (project inputs), `fixtures/` (files from elsewhere), `faults/` (planted bugs) |
 
 `make update-views` copies the rebuilt LEF, Liberty, Verilog and technology file over the committed ones. Commit them after any change to a generator source, the template or the kit's rules, because `signoff run` compares the committed views with the rebuilt ones.
