@@ -57,7 +57,7 @@ Leakage in each input state is the power drawn from VDD plus the power drawn fro
 
 FAI_X2's SN stage switches only after CON, so SN's delay depends on the load on CON as well as on its own. SN's tables are taken with CON at 15 fF, one FAI_X2 CI (10.0 fF at tt) and 5 fF of wire (about 29 um at the 0.173 fF/um that OpenROAD's IHP platform sets for signal wires), and CON's `max_capacitance` is the same 15 fF, so OpenSTA flags any heavier use of CON. Taken with CON at the table's top load of 0.6 pF, every sum path would carry more than 2 ns of CI to CON. CON's own tables are taken with CON swept as usual. `tests/test_fai_sum_load.py` compares SN's tables with a second simulation at two table points, and one sum delay of a simulated three-bit ripple with OpenSTA's figure on the same netlist.
 
-The characteriser prints the ngspice time of each cell and corner and its total scaled to 2 cores. `dp12t.verilog` then writes `verilog/CELL.v` with a `specify` block whose delays are the tt Liberty's entries at one table point, named in each file's header. TAP, FILL1 and FILL2 are area-only cells in the Liberty, and the bench `benches/no_logic.sp` holds the current each draws between the rails to 1 nA in place of the logic and arcs checks.
+The characteriser prints the ngspice time of each cell and corner and its total scaled to 2 cores. `dp12t.verilog` then writes `verilog/CELL.v` with a `specify` block whose delays are the tt Liberty's entries at one table point, named in each file's header. TAP, FILL1 and FILL2 are area-only cells in the Liberty, and the bench `benches/no_logic.sp` holds the current each draws between the rails to 1 nA in place of the logic and arcs checks. The carry benches `benches/fa_carry.sp`, `fai_carry.sp` and `carry_chain.sp` hold the adders' carry rows at tt and ss, and `doc/carry.rst` gives their figures.
 
 ## Checks of the project's own
 
