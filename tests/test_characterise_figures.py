@@ -1,16 +1,14 @@
 # Energy, leakage and disable figures against second simulations
 import importlib.util
-import os
-import re
 import shutil
 import subprocess
 from pathlib import Path
-from string import Template
 
 import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
+from decks import simulate, value
 from dp12t import cells, characterise, measure, ngspice, switches
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -22,29 +20,10 @@ VDD = 1.2
 TOLERANCE = 0.03
 
 
-def kit_models():
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set"
-    return Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 
 
-def simulate(tmp_path, case, **values):
-    """Run a case deck with its $ fields filled, and return what ngspice printed."""
-    assert shutil.which("ngspice"), "ngspice is not installed"
-    deck = Template((CASES / case).read_text()).substitute(models=kit_models(), **values)
-    (tmp_path / "deck.sp").write_text(deck)
-    shutil.copy(kit_models().parent / ".spiceinit", tmp_path / ".spiceinit")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, env=dict(os.environ, PDK="ihp-sg13g2"),
-                          capture_output=True, text=True)
-    print(done.stdout[-2000:])
-    assert done.returncode == 0
-    return done.stdout
 
 
-def value(text, name):
-    found = re.findall(rf"^\s*{name}\s*=\s*(\S+)", text, re.M)
-    assert len(found) == 1, f"ngspice printed {name} {len(found)} times"
-    return float(found[0])
 
 
 def inverter():
