@@ -18,8 +18,9 @@ CHARACTERISER := dp12t/characterise.py dp12t/measure.py dp12t/ngspice.py dp12t/s
 ADDERS := FA_X2 FAI_X2
 LOGIC := FA_X2 FAI_X2 MUX2_X4 EINV_X4 INV_X4
 RCX := $(LOGIC:%=build/rcx/%.spice)
+BLOCK := build/block/dp12t_block
 
-.PHONY: all venv views extracted models rcx test unit proof drive signoff update-views clean
+.PHONY: all venv views extracted models rcx block test unit proof drive signoff update-views clean
 .DELETE_ON_ERROR:
 
 all: views models
@@ -63,7 +64,7 @@ update-views: views models
 	cp $(LIBS) lib/
 	cp $(VERILOG) verilog/
 
-unit: views models extracted rcx
+unit: views models extracted rcx block
 	$(PYTHON) -m pytest tests -q -rxs
 
 # netlists that signoff simulates, for the proofs and the characteriser
@@ -88,6 +89,15 @@ build/rcx/%.spice: build/gds/%.gds cells/%.cdl dp12t/rcx.py dp12t/spice.py dp12t
 
 rcx: $(RCX)
 
+# the routed block of every row cell, and its GDS with the cells' own layouts
+$(BLOCK).odb $(BLOCK).def &: block/flow.tcl block/checks.tcl block/dp12t_block.v $(LEF) lib/dp12t_tt_1p20V_25C.lib
+	openroad -exit -no_init block/flow.tcl
+
+$(BLOCK).gds: $(BLOCK).def block/merge_gds.py $(GDS) $(VENV)/.installed
+	$(PYTHON) block/merge_gds.py $(BLOCK).def $@
+
+block: $(BLOCK).odb $(BLOCK).gds
+
 # mirror adder proofs on the hand CDL and on the extracted netlists
 proof: extracted
 	for cell in $(ADDERS); do \
@@ -99,16 +109,17 @@ proof: extracted
 drive: $(VENV)/.installed
 	PYTHONPATH=. $(PYTHON) -m dp12t.drive $(CELLS)
 
-signoff: views models
+signoff: views models block
 	$(SIGNOFF) run signoff/dp12t.toml
 
 test: views
 	$(MAKE) unit
 	$(MAKE) proof
 	$(MAKE) drive
+	$(MAKE) block
 	$(MAKE) signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
 clean:
-	rm -rf build/gds build/lef build/tech build/lclayout build/signoff build/extracted build/rcx build/characterise build/lib build/verilog
+	rm -rf build/gds build/lef build/tech build/lclayout build/signoff build/extracted build/rcx build/characterise build/lib build/verilog build/block

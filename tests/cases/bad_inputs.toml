@@ -55,3 +55,18 @@ says = "NAND9_X1 is not a cell of dp12t/cells.py"
 name = "generate_path_for_a_name"
 command = "{python} layout/generate.py ../tech/make_tech --output {output}/gds/make_tech.gds"
 says = "../tech/make_tech is not a cell of dp12t/cells.py"
+
+[[case]]
+name = "merge_gds_missing_def"
+command = "{python} block/merge_gds.py tests/cases/block/missing.def {output}/block.gds"
+says = "tests/cases/block/missing.def is missing"
+
+[[case]]
+name = "merge_gds_cut_def"
+command = "{python} block/merge_gds.py tests/cases/block/cut.def {output}/block.gds"
+says = "tests/cases/block/cut.def cannot be read"
+
+[[case]]
+name = "merge_gds_block_without_tap"
+command = "{python} block/merge_gds.py tests/cases/block/no_tap.def {output}/block.gds"
+says = "the block places no TAP"

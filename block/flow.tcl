@@ -1,0 +1,95 @@
+# dp12t block place and route
+#
+# Run from the project's root: openroad -exit -no_init block/flow.tcl
+# BLOCK_OUT, BLOCK_LEF and BLOCK_LIB override the output folder, the folder
+# of the cell LEFs and the Liberty file.
+
+source [file join [file dirname [info script]] checks.tcl]
+
+proc step {text} {
+  puts "block: $text"
+}
+
+proc setting {name default} {
+  if {[info exists ::env($name)] && $::env($name) ne ""} {
+    return $::env($name)
+  }
+  return $default
+}
+
+set cells {FA_X2 FAI_X2 MUX2_X4 EINV_X4 INV_X4 TAP FILL1 FILL2}
+set out [setting BLOCK_OUT build/block]
+set lef_dir [setting BLOCK_LEF build/lef]
+set liberty [setting BLOCK_LIB lib/dp12t_tt_1p20V_25C.lib]
+set threads 2
+
+# start from an empty output folder
+file delete -force $out/dp12t_block.odb $out/dp12t_block.def $out/dp12t_block.v $out/dp12t_block_drc.rpt
+file mkdir $out
+
+# technology, library and netlist
+step "reading the kit's technology LEF, $lef_dir and $liberty"
+read_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+read_lef $lef_dir/dp12t_site.lef
+foreach cell $cells {
+  read_lef $lef_dir/$cell.lef
+}
+read_liberty $liberty
+read_verilog block/dp12t_block.v
+link_design dp12t_block
+
+# floorplan on the 12-track site
+step "floorplan"
+initialize_floorplan -site dp12t_site -utilization 60 -aspect_ratio 1.0 -core_space {5.04 5.04 2.40 2.40}
+source $lef_dir/dp12t_tracks.tcl
+
+# taps every 17 um and at both row ends
+step "taps"
+tapcell -distance 17 -tapcell_master TAP -endcap_master TAP
+
+# Metal1 follow-pins on the rails, TopMetal1 straps above the signal layers
+step "power grid"
+add_global_connection -net VDD -pin_pattern {^VDD$} -power
+add_global_connection -net VSS -pin_pattern {^VSS$} -ground
+global_connect
+set_voltage_domain -power VDD -ground VSS
+define_pdn_grid -name core -pins {TopMetal1}
+add_pdn_stripe -grid core -layer Metal1 -width 0.60 -followpins
+add_pdn_stripe -grid core -layer TopMetal1 -width 1.80 -pitch 20.0 -offset 5.0
+add_pdn_connect -grid core -layers {Metal1 TopMetal1}
+pdngen
+
+# placement
+step "placement"
+place_pins -hor_layers Metal3 -ver_layers Metal2
+global_placement
+detailed_placement
+optimize_mirroring
+check_placement -verbose
+
+require_placed
+
+# routing on Metal2 to Metal5
+step "global route"
+set_routing_layers -signal Metal2-Metal5
+global_route -verbose
+
+step "detailed route on $threads threads"
+set_thread_count $threads
+detailed_route -output_drc $out/dp12t_block_drc.rpt -verbose 1
+set violations [detailed_route_num_drvs]
+require_no_violations $violations $out/dp12t_block_drc.rpt
+
+# fill the gaps
+step "fillers"
+filler_placement {FILL1 FILL2}
+check_placement -verbose
+require_placed
+
+# results
+step "writing $out/dp12t_block.odb and .def"
+report_design_area
+write_db $out/dp12t_block.odb
+write_def $out/dp12t_block.def
+write_verilog $out/dp12t_block.v
+step "done: [llength [[ord::get_db_block] getInsts]] instances, $violations violations"

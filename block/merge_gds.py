@@ -1,0 +1,85 @@
+# dp12t block GDS from the routed DEF
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+CELLS = ["FA_X2", "FAI_X2", "MUX2_X4", "EINV_X4", "INV_X4", "TAP", "FILL1", "FILL2"]
+
+
+def fail(message):
+    print(f"merge_gds: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def technology_lef():
+    if not os.environ.get("PDK_ROOT"):
+        fail("PDK_ROOT is not set")
+    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+
+
+def layer_map():
+    if not os.environ.get("FLOW_HOME"):
+        fail("FLOW_HOME is not set")
+    return Path(os.environ["FLOW_HOME"]) / "platforms/ihp-sg13g2/sg13g2.map"
+
+
+def merge(def_path, lef_dir, gds_dir, output, top):
+    lefs = [technology_lef(), lef_dir / "dp12t_site.lef"] + [lef_dir / f"{cell}.lef" for cell in CELLS]
+    gds = [gds_dir / f"{cell}.gds" for cell in CELLS]
+    mapping = layer_map()
+    for path in [def_path, mapping] + lefs + gds:
+        if not path.is_file():
+            fail(f"{path} is missing")
+
+    # read the DEF with the cells' own layouts in place of their LEF abstracts
+    options = db.LoadLayoutOptions()
+    config = options.lefdef_config
+    config.map_file = str(mapping.resolve())
+    config.lef_files = [str(path.resolve()) for path in lefs]
+    config.read_lef_with_def = False
+    config.macro_layout_files = [str(path.resolve()) for path in gds]
+    config.macro_resolution_mode = 2
+    config.produce_lef_pins = False
+    layout = db.Layout()
+    try:
+        layout.read(str(def_path), options)
+    except RuntimeError as error:
+        fail(f"{def_path} cannot be read: {str(error).splitlines()[0]}")
+
+    # every placed cell must come from its GDS
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        fail(f"{def_path} gives {len(tops)} top cells")
+    block = tops[0]
+    block.name = top
+    used = {layout.cell(index).name for index in block.called_cells()}
+    for cell in CELLS:
+        if cell in used and layout.cell(cell).is_empty():
+            fail(f"{cell} has no shapes from {gds_dir / (cell + '.gds')}")
+    missing = sorted(set(CELLS) - used)
+    if missing:
+        fail(f"the block places no {', '.join(missing)}")
+
+    output.parent.mkdir(parents=True, exist_ok=True)
+    partial = output.with_suffix(".part.gds")
+    layout.write(str(partial))
+    partial.replace(output)
+    print(f"merge_gds: wrote {output} with {len(used)} cells under {top}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Merge dp12t cell layouts into a routed DEF")
+    parser.add_argument("def_path", type=Path)
+    parser.add_argument("output", type=Path)
+    parser.add_argument("--lef", type=Path, default=Path("build/lef"))
+    parser.add_argument("--gds", type=Path, default=Path("build/gds"))
+    parser.add_argument("--top", default="dp12t_block")
+    args = parser.parse_args(argv)
+    merge(args.def_path, args.lef, args.gds, args.output, args.top)
+
+
+if __name__ == "__main__":
+    main()
