@@ -40,8 +40,8 @@ The plan was reviewed before any design work. Each finding below keeps the numbe
    * - 6
      - The block configuration could not replace the platform's site and tie cells.
      - high
-     - The block sets them with ``override export``.
-     - Step 6 (routed block).
+     - The block is placed and routed by OpenROAD directly, with ``block/flow.tcl``, which names ``dp12t_site`` and loads no kit cell. The OpenROAD-flow-scripts platform configuration, with ``override export`` of the site and the tie and buffer cells, follows in step 10, once BUF_X8, TIEHI and TIELO exist.
+     - The ``routed`` check of ``signoff run`` on ``build/block/dp12t_block.odb`` and its GDS, which passed at commit 5dfd623 with 218 instances, no detailed-route violation and 848 devices matching in LVS (doc/block.rst).
    * - 7
      - Datasheets made from signoff's report formed a loop with the rebuilt check.
      - high
@@ -66,7 +66,7 @@ The plan was reviewed before any design work. Each finding below keeps the numbe
      - OpenROAD's tap distance is half the pitch, and a cell at a row end had pSD 0.105 um from its diffusion.
      - medium
      - Diffusion stays 0.11 um from the sides, NWell extends 0.24 um and pSD 0.07 um beyond them. The block uses ``tapcell -distance 17``.
-     - ``tests/test_template.py`` reads every built GDS and checks these edges, with cases just past each limit. The block's taps follow in step 6.
+     - ``tests/test_template.py`` reads every built GDS and checks these edges, with cases just past each limit. In the routed block, TAP stands at both ends of every row and at most 32.6 um apart within a row, so no diffusion is more than about 17 um from a tie, and the ``routed`` check found no DRC violation at commit 5dfd623 (doc/block.rst).
    * - 12
      - The CI-outermost fault's build ran characterisation, which refuses the faulty layout.
      - medium
