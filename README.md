@@ -8,7 +8,7 @@ On a fresh machine, two commands do all the set-up:
 
 ```
 make        # Python packages into build/venv, the lclayout technology file, every cell's GDS, LEF, Liberty and Verilog
-make test   # make, the unit tests, proofs and drive check, then signoff run signoff/dp12t.toml, then signoff/pending
+make test   # make, the unit tests, proofs, drive check and routed block, then signoff run signoff/dp12t.toml, then signoff/pending
 ```
 
 `.ci/run` installs the system packages the build uses (make, patch, Python 3.13 with venv) and calls `make test` with an empty HOME.
@@ -18,7 +18,9 @@ make test   # make, the unit tests, proofs and drive check, then signoff run sig
 | Tool | Used for |
 |---|---|
 | `signoff` | the project's sign-off: the kit's DRC, LVS, extraction, LEF, abutment and originality checks, and the characterisation checks as they come |
-| KLayout, Magic, Netgen, ngspice | called by `signoff` |
+| KLayout, Magic, Netgen, ngspice | called by `signoff`; KLayout's Python module also merges the block's GDS |
+| OpenROAD | places and routes the block of `block/flow.tcl` (`make block`) |
+| Icarus Verilog | the block's gate-level test |
 | IHP SG13G2 under `$PDK_ROOT` | rule values for the technology file, device models, DRC and LVS decks |
 | Python 3.13 | the venv; lclayout's layouts repeat from run to run only on Python 3.12 or later |
 
@@ -86,8 +88,9 @@ Planted bugs for these stand in `tests/faults/`, and the tests apply them to a c
 | `lef/` | committed LEF views, site and routing tracks |
 | `lib/`, `verilog/` | committed Liberty at tt and ss, Verilog models |
 | `benches/` | signoff benches |
+| `block/` | the routed block: netlist, OpenROAD flow, GDS merge, gate-level testbench |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `doc/` | row template and cell table, design-review table, carry-chain figures |
+| `doc/` | row template and cell table, design-review table, carry-chain figures, placing and routing (`block.rst`) |
 | `tests/` | unit tests, `cases/` (project inputs), `fixtures/` (files from elsewhere), `faults/` (planted bugs) |
 
 `make update-views` copies the rebuilt LEF, Liberty, Verilog and technology file over the committed ones. Commit them after any change to a generator source, the template or the kit's rules, because `signoff run` compares the committed views with the rebuilt ones.
