@@ -22,6 +22,7 @@ set out [setting BLOCK_OUT build/block]
 set lef_dir [setting BLOCK_LEF build/lef]
 set liberty [setting BLOCK_LIB lib/dp12t_tt_1p20V_25C.lib]
 set threads 2
+set start [clock seconds]
 
 # start from an empty output folder
 file delete -force $out/dp12t_block.odb $out/dp12t_block.def $out/dp12t_block.v $out/dp12t_block_drc.rpt
@@ -92,4 +93,4 @@ report_design_area
 write_db $out/dp12t_block.odb
 write_def $out/dp12t_block.def
 write_verilog $out/dp12t_block.v
-step "done: [llength [[ord::get_db_block] getInsts]] instances, $violations violations"
+step "done: [llength [[ord::get_db_block] getInsts]] instances, $violations violations, [expr {[clock seconds] - $start}] s"
