@@ -19,7 +19,7 @@ ADDERS := FA_X2 FAI_X2
 LOGIC := FA_X2 FAI_X2 MUX2_X4 EINV_X4 INV_X4
 RCX := $(LOGIC:%=build/rcx/%.spice)
 
-.PHONY: all venv views extracted models rcx test unit proof drive signoff update-views clean
+.PHONY: all venv views extracted models rcx test unit proof drive gate-level signoff update-views clean
 .DELETE_ON_ERROR:
 
 all: views models
@@ -99,6 +99,10 @@ proof: extracted
 drive: $(VENV)/.installed
 	PYTHONPATH=. $(PYTHON) -m dp12t.drive $(CELLS)
 
+# block netlist against its behavioural model, with the committed Verilog models' path delays
+gate-level:
+	sh block/gate_level.sh
+
 signoff: views models
 	$(SIGNOFF) run signoff/dp12t.toml
 
@@ -106,6 +110,7 @@ test: views
 	$(MAKE) unit
 	$(MAKE) proof
 	$(MAKE) drive
+	$(MAKE) gate-level
 	$(MAKE) signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending

@@ -8,7 +8,7 @@ On a fresh machine, two commands do all the set-up:
 
 ```
 make        # Python packages into build/venv, the lclayout technology file, every cell's GDS, LEF, Liberty and Verilog
-make test   # make, the unit tests, proofs and drive check, then signoff run signoff/dp12t.toml, then signoff/pending
+make test   # make, the unit tests, proofs, drive check and gate-level test, then signoff run signoff/dp12t.toml, then signoff/pending
 ```
 
 `.ci/run` installs the system packages the build uses (make, patch, Python 3.13 with venv) and calls `make test` with an empty HOME.
@@ -19,6 +19,7 @@ make test   # make, the unit tests, proofs and drive check, then signoff run sig
 |---|---|
 | `signoff` | the project's sign-off: the kit's DRC, LVS, extraction, LEF, abutment and originality checks, and the characterisation checks as they come |
 | KLayout, Magic, Netgen, ngspice | called by `signoff` |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | the Verilog models' compile test and the block's gate-level test |
 | IHP SG13G2 under `$PDK_ROOT` | rule values for the technology file, device models, DRC and LVS decks |
 | Python 3.13 | the venv; lclayout's layouts repeat from run to run only on Python 3.12 or later |
 
@@ -75,6 +76,10 @@ The characteriser prints the ngspice time of each cell and corner and its total 
 
 Planted bugs for these stand in `tests/faults/`, and the tests apply them to a copy.
 
+## Block
+
+`block/dp12t_block.v` is an 8-bit adder built from the library's cells, with a bypass to b and two bus drivers. `make gate-level` runs `block/gate_level.sh`, which compiles the netlist with the committed models of `verilog/` and their path delays (`iverilog -g2012 -gspecify`), and compares it with the behavioural model `block/dp12t_block_model.v` over a fixed list of directed vectors and a fixed count of random vectors from a fixed seed. Each vector is sampled well after the slowest path has settled, and an output that moves later than the slowest path allows fails. Both times are derived in `block/dp12t_block_tb.v`. The testbench never raises oe_y and oe_a together, and it releases the bus for one sample time before the other driver takes it. A mismatch, an X or Z on y, co or an enabled bus, or a bus that is not released prints a line that begins `gate-level:` and fails the run. You can give the runner `--netlist FILE`, `--models DIR` and `--output DIR` (default `build/block`).
+
 ## Layout
 
 | Folder | Contents |
@@ -85,6 +90,7 @@ Planted bugs for these stand in `tests/faults/`, and the tests apply them to a c
 | `tech/` | lclayout technology file and its generator |
 | `lef/` | committed LEF views, site and routing tracks |
 | `lib/`, `verilog/` | committed Liberty at tt and ss, Verilog models |
+| `block/` | block netlist, its behavioural model, the gate-level testbench and runner |
 | `benches/` | signoff benches |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `doc/` | row template and cell table, design-review table, carry-chain figures |
