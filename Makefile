@@ -20,7 +20,7 @@ LOGIC := FA_X2 FAI_X2 MUX2_X4 EINV_X4 INV_X4
 RCX := $(LOGIC:%=build/rcx/%.spice)
 BLOCK := build/block/dp12t_block
 
-.PHONY: all venv views extracted models rcx block test unit proof drive signoff update-views clean
+.PHONY: all venv views extracted models rcx block test unit proof drive gate-level signoff update-views clean
 .DELETE_ON_ERROR:
 
 all: views models
@@ -90,7 +90,7 @@ build/rcx/%.spice: build/gds/%.gds cells/%.cdl dp12t/rcx.py dp12t/spice.py dp12t
 rcx: $(RCX)
 
 # the routed block of every row cell, and its GDS with the cells' own layouts
-$(BLOCK).odb $(BLOCK).def &: block/flow.tcl block/checks.tcl block/dp12t_block.v $(LEF) lib/dp12t_tt_1p20V_25C.lib
+$(BLOCK).odb $(BLOCK).def $(BLOCK).v &: block/flow.tcl block/checks.tcl block/dp12t_block.v $(LEF) lib/dp12t_tt_1p20V_25C.lib
 	openroad -exit -no_init block/flow.tcl
 
 $(BLOCK).gds: $(BLOCK).def block/merge_gds.py $(GDS) $(VENV)/.installed
@@ -109,6 +109,11 @@ proof: extracted
 drive: $(VENV)/.installed
 	PYTHONPATH=. $(PYTHON) -m dp12t.drive $(CELLS)
 
+# block netlist and routed netlist against the behavioural model, with the committed models' path delays
+gate-level: $(BLOCK).v
+	sh block/gate_level.sh
+	sh block/gate_level.sh --netlist $(BLOCK).v --output build/block/routed
+
 signoff: views models block
 	$(SIGNOFF) run signoff/dp12t.toml
 
@@ -117,6 +122,7 @@ test: views
 	$(MAKE) proof
 	$(MAKE) drive
 	$(MAKE) block
+	$(MAKE) gate-level
 	$(MAKE) signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending

@@ -8,7 +8,7 @@ On a fresh machine, two commands do all the set-up:
 
 ```
 make        # Python packages into build/venv, the lclayout technology file, every cell's GDS, LEF, Liberty and Verilog
-make test   # make, the unit tests, proofs, drive check and routed block, then signoff run signoff/dp12t.toml, then signoff/pending
+make test   # make, the unit tests, proofs, drive check, routed block and gate-level test, then signoff run signoff/dp12t.toml, then signoff/pending
 ```
 
 `.ci/run` installs the system packages the build uses (make, patch, Python 3.13 with venv) and calls `make test` with an empty HOME.
@@ -20,7 +20,7 @@ make test   # make, the unit tests, proofs, drive check and routed block, then s
 | `signoff` | the project's sign-off: the kit's DRC, LVS, extraction, LEF, abutment and originality checks, and the characterisation checks as they come |
 | KLayout, Magic, Netgen, ngspice | called by `signoff`; KLayout's Python module also merges the block's GDS |
 | OpenROAD | places and routes the block of `block/flow.tcl` (`make block`) |
-| Icarus Verilog | the block's gate-level test |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | the Verilog models' compile test and the block's gate-level test |
 | IHP SG13G2 under `$PDK_ROOT` | rule values for the technology file, device models, DRC and LVS decks |
 | Python 3.13 | the venv; lclayout's layouts repeat from run to run only on Python 3.12 or later |
 
@@ -77,6 +77,12 @@ The characteriser prints the ngspice time of each cell and corner and its total 
 
 Planted bugs for these stand in `tests/faults/`, and the tests apply them to a copy.
 
+## Block
+
+`block/dp12t_block.v` is an 8-bit adder built from the library's cells, with a bypass to b and two bus drivers. `make block` places and routes it with OpenROAD (`block/flow.tcl`) and merges the cells' GDS into `build/block/dp12t_block.gds`, and `signoff run` judges that layout in its `routed` check. `doc/block.rst` is the guide to placing and routing with dp12t and gives the block's figures.
+
+`make gate-level` runs `block/gate_level.sh` on the source netlist and on the routed netlist that OpenROAD writes. The runner compiles the netlist with the committed models of `verilog/` and their path delays (`iverilog -g2012 -gspecify`), and compares it with the behavioural model `block/dp12t_block_model.v` over a fixed list of directed vectors and a fixed count of random vectors from a fixed seed. Each vector is sampled well after the slowest path has settled, and an output that moves later than the slowest path allows fails. Both times are derived in `block/dp12t_block_tb.v`. The testbench never raises oe_y and oe_a together, and it releases the bus for one sample time before the other driver takes it. A mismatch, an X or Z on y, co or an enabled bus, or a bus that is not released prints a line that begins `gate-level:` and fails the run. You can give the runner `--netlist FILE`, `--models DIR` and `--output DIR` (default `build/block`).
+
 ## Layout
 
 | Folder | Contents |
@@ -88,7 +94,7 @@ Planted bugs for these stand in `tests/faults/`, and the tests apply them to a c
 | `lef/` | committed LEF views, site and routing tracks |
 | `lib/`, `verilog/` | committed Liberty at tt and ss, Verilog models |
 | `benches/` | signoff benches |
-| `block/` | the routed block: netlist, OpenROAD flow, GDS merge, gate-level testbench |
+| `block/` | the routed block: netlist, OpenROAD flow, GDS merge, behavioural model, gate-level testbench and runner |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `doc/` | row template and cell table, design-review table, carry-chain figures, placing and routing (`block.rst`) |
 | `tests/` | unit tests, `cases/` (project inputs), `fixtures/` (files from elsewhere), `faults/` (planted bugs) |
