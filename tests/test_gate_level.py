@@ -9,8 +9,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 RUNNER = ROOT / "block" / "gate_level.sh"
-CASES = ROOT / "tests" / "cases" / "gate_level"
-CELLS = ["FA_X2", "FAI_X2", "INV_X4", "MUX2_X4", "EINV_X4"]
+FAULTS = ROOT / "tests" / "faults"
+CELLS = ["FA_X2", "FAI_X2", "INV_X4", "MUX2_X4", "EINV_X4", "TAP", "FILL1", "FILL2"]
 DELAY = re.compile(r"\) = \(([^)]*)\);")
 
 
@@ -20,6 +20,16 @@ def run(tmp_path, *arguments, environment=None):
     done = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
     print(done.stdout + done.stderr)
     return done.returncode, done.stdout.splitlines()
+
+
+def planted(tmp_path, case):
+    """A copy of the block netlist with the case's patch applied."""
+    copy = tmp_path / "planted"
+    (copy / "block").mkdir(parents=True)
+    shutil.copy(ROOT / "block" / "dp12t_block.v", copy / "block")
+    patch = FAULTS / f"gate_level_{case}.patch"
+    subprocess.run(["patch", "-p1", "--quiet", "-d", str(copy), "-i", str(patch)], check=True)
+    return copy / "block" / "dp12t_block.v"
 
 
 def copy_models(tmp_path):
@@ -48,18 +58,18 @@ def test_block_passes(tmp_path):
 
 
 def test_exchanged_mux_inputs_fail(tmp_path):
-    code, lines = run(tmp_path, "--netlist", CASES / "mux3_inputs_exchanged.v")
+    code, lines = run(tmp_path, "--netlist", planted(tmp_path, "mux3_inputs_exchanged"))
     assert_failed(code, lines, "gate-level: MISMATCH")
 
 
 @pytest.mark.parametrize("case", ["co_undriven", "bus3_both_drivers"])
 def test_undriven_or_unknown_output_fails(tmp_path, case):
-    code, lines = run(tmp_path, "--netlist", CASES / f"{case}.v")
+    code, lines = run(tmp_path, "--netlist", planted(tmp_path, case))
     assert_failed(code, lines, "gate-level: UNKNOWN")
 
 
 def test_garbled_netlist_fails(tmp_path):
-    code, lines = run(tmp_path, "--netlist", CASES / "garbled.v")
+    code, lines = run(tmp_path, "--netlist", planted(tmp_path, "garbled"))
     assert_failed(code, lines, "gate-level: FAILED: iverilog could not compile")
 
 
