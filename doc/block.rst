@@ -81,7 +81,7 @@ The example block
      - out, three-state
      - EINV_X4 drivers, high impedance with both enables low
 
-The flow is run at about 60 % utilisation of the logic cells. A test in ``make test`` simulates the netlist with the models of ``verilog/`` against a behavioural model of the block.
+The flow is run at about 60 % utilisation of the logic cells. ``make gate-level`` simulates the source netlist and the routed netlist that OpenROAD writes, with the models of ``verilog/`` and their path delays, against the behavioural model ``block/dp12t_block_model.v``. It applies 29 directed vectors and 4000 random ones from a fixed seed, samples each 10 ns after it is applied and fails on any mismatch, on an X or Z on a driven output and on any output that still moves after 4.0 ns, the slowest path's 3.785 ns of model delays with some margin. Both netlists passed at commit 2ea6551, and the latest output change was 3.473 ns after its vector.
 
 Results
 -------

@@ -87,6 +87,11 @@ The plan was reviewed before any design work. Each finding below keeps the numbe
      - high
      - CON's max_capacitance is 15 fF, one FAI_X2 CI and 5 fF of wire, and SN's tables are taken with CON held at exactly that load. signoff's ``arcs`` loads CON like SN, so its SN items stand in a pending row whose reason starts with 'tool:'.
      - ``tests/test_fai_sum_load.py``: SN's tables against a second simulation with CON at 15 fF at two table points (within 3 %), and CI to SN of a three-bit FAI_X2 ripple in ngspice against OpenSTA on the same netlist (within 5 % or 2 ps).
+   * - 18
+     - The MUX2_X4 swap fault's patch touches the cell table, on which the Liberty and every extraction depend, so a build of the gate-level test's models re-extracted every cell, and ``signoff extract`` refuses the swapped MUX2_X4.
+     - medium
+     - Two entries on one patch, ``tests/faults/mux2_s_d0_swap.patch``. The LVS entry's build remakes MUX2_X4's GDS only. The gate-level entry's build writes MUX2_X4's Verilog model from the patched cell table and the committed tt Liberty, and its command is the gate-level test, which has no dependency on the models step.
+     - The ``faults`` check of ``signoff run``: ``mux2_s_d0_swap_lvs`` is caught by ``lvs:MUX2_X4`` and ``mux2_s_d0_swap_gate_level`` by the line ``gate-level: MISMATCH`` of ``block/gate_level.sh``, in the run at commit 2ea6551.
 
 Second review of the plan
 -------------------------
