@@ -102,9 +102,11 @@ These figures come from ``make block`` and ``signoff run signoff/dp12t.toml --on
    * - utilisation
      - 67 % with TAP, before the fillers (1377 um2)
    * - wire length
-     - 1824 um: 686 um on Metal2, 1138 um on Metal3
+     - 1824 um: 685 um on Metal2, 1138 um on Metal3
+   * - half-perimeter wire length after detailed placement
+     - 1749 um, the lower bound of the routed length
    * - vias
-     - 294
+     - 294: 145 Via1, 149 Via2, for 142 signal pins of the logic cells
    * - detailed-route violations
      - 0
    * - ``routed`` check
