@@ -31,7 +31,7 @@ Floorplan and power
 
 Make the floorplan with ``initialize_floorplan -site dp12t_site`` and then source ``lef/dp12t_tracks.tcl``. The vertical tracks are on the 0.48 um site pitch, through the middle of every site, and the horizontal ones on the kit's 0.42 um pitch.
 
-The cells have no well ties, so TAP must be placed in every row. ``tapcell -distance 17 -tapcell_master TAP -endcap_master TAP`` puts TAP at both ends of each row and staggers the rest 34 um apart within a row, which keeps every diffusion within the kit's 20 um of a tie (LU.a, LU.b). TAP is 2 sites wide and ties the NWell under VDD and the substrate under VSS.
+The cells have no well ties, so TAP must be placed in every row. ``tapcell -distance 17 -tapcell_master TAP -endcap_master TAP`` puts TAP at both ends of each row and the rest in a checkerboard, at most 34 um apart within a row, which keeps every diffusion within the kit's 20 um of a tie (LU.a, LU.b). TAP is 2 sites wide and ties the NWell under VDD and the substrate under VSS.
 
 Each cell carries its supplies in 0.60 um Metal1 rails on its top and bottom edges, half outside the cell, so that flipped rows share them. Follow them with ``add_pdn_stripe -layer Metal1 -width 0.60 -followpins`` and strap them on TopMetal1, above the signal layers:
 
