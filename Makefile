@@ -93,8 +93,8 @@ rcx: $(RCX)
 $(BLOCK).odb $(BLOCK).def $(BLOCK).v &: block/flow.tcl block/checks.tcl block/dp12t_block.v $(LEF) lib/dp12t_tt_1p20V_25C.lib
 	openroad -exit -no_init block/flow.tcl
 
-$(BLOCK).gds: $(BLOCK).def block/merge_gds.py $(GDS) $(VENV)/.installed
-	$(PYTHON) block/merge_gds.py $(BLOCK).def $@
+$(BLOCK).gds: $(BLOCK).def block/merge_gds.py dp12t/cells.py $(GDS) $(VENV)/.installed
+	PYTHONPATH=. $(PYTHON) block/merge_gds.py $(BLOCK).def $@
 
 block: $(BLOCK).odb $(BLOCK).gds
 

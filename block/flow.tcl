@@ -17,7 +17,6 @@ proc setting {name default} {
   return $default
 }
 
-set cells {FA_X2 FAI_X2 MUX2_X4 EINV_X4 INV_X4 TAP FILL1 FILL2}
 set out [setting BLOCK_OUT build/block]
 set lef_dir [setting BLOCK_LEF build/lef]
 set liberty [setting BLOCK_LIB lib/dp12t_tt_1p20V_25C.lib]
@@ -32,8 +31,10 @@ file mkdir $out
 step "reading the kit's technology LEF, $lef_dir and $liberty"
 read_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 read_lef $lef_dir/dp12t_site.lef
-foreach cell $cells {
-  read_lef $lef_dir/$cell.lef
+foreach lef [lsort [glob -directory $lef_dir *.lef]] {
+  if {[file tail $lef] ne "dp12t_site.lef"} {
+    read_lef $lef
+  }
 }
 read_liberty $liberty
 read_verilog block/dp12t_block.v

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-CELLS = ["FA_X2", "FAI_X2", "MUX2_X4", "EINV_X4", "INV_X4", "TAP", "FILL1", "FILL2"]
+from dp12t.cells import CELLS
 
 
 def fail(message):
