@@ -1,0 +1,21 @@
+# Liberty files that dp12t.verilog must refuse
+
+[[case]]
+name = "verilog_letters_in_a_when_table"
+command = "{python} -m dp12t.verilog FA_X2 INV_X4 --lib tests/cases/verilog/fa_when_letters.lib --output {output}"
+says = "cell (FA_X2): pin (CO): timing (related_pin A, when B&!CI, timing_type combinational): cell_rise (delay_4x4): values holds 'abc', which is no number"
+
+[[case]]
+name = "verilog_letters_in_inv_x4"
+command = "{python} -m dp12t.verilog FA_X2 INV_X4 --lib tests/cases/verilog/inv_letters.lib --output {output}"
+says = "cell (INV_X4): pin (Y): timing (related_pin A, timing_type combinational): cell_rise (delay_4x4): values holds '7.0z2', which is no number"
+
+[[case]]
+name = "verilog_cut_mid_table"
+command = "{python} -m dp12t.verilog FA_X2 INV_X4 --lib tests/cases/verilog/cut.lib --output {output}"
+says = "cut.lib: cannot parse: Error on line 184"
+
+[[case]]
+name = "verilog_row_deleted"
+command = "{python} -m dp12t.verilog FA_X2 INV_X4 --lib tests/cases/verilog/inv_row_deleted.lib --output {output}"
+says = "inv_row_deleted.lib: cell (INV_X4): pin (Y): timing (related_pin A, timing_type combinational): cell_rise (delay_4x4): values are 3 by 4, the indices ask for 4 by 4"
