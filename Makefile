@@ -5,6 +5,7 @@ PYTHON_BASE ?= python3.13
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
+JOBS ?= $(shell nproc)
 
 CELLS := FA_X2 FAI_X2 MUX2_X4 EINV_X4 INV_X4 TAP FILL1 FILL2
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -91,7 +92,7 @@ rcx: $(RCX)
 
 # the routed block of every row cell, and its GDS with the cells' own layouts
 $(BLOCK).odb $(BLOCK).def $(BLOCK).v &: block/flow.tcl block/checks.tcl block/dp12t_block.v $(LEF) lib/dp12t_tt_1p20V_25C.lib
-	openroad -exit -no_init block/flow.tcl
+	PYTHON=$(PYTHON) openroad -exit -no_init block/flow.tcl
 
 $(BLOCK).gds: $(BLOCK).def block/merge_gds.py dp12t/cells.py $(GDS) $(VENV)/.installed
 	PYTHONPATH=. $(PYTHON) block/merge_gds.py $(BLOCK).def $@
@@ -117,13 +118,22 @@ gate-level: $(BLOCK).v
 signoff: views models block
 	$(SIGNOFF) run signoff/dp12t.toml
 
-test: views
-	$(MAKE) unit
-	$(MAKE) proof
-	$(MAKE) drive
-	$(MAKE) block
-	$(MAKE) gate-level
-	$(MAKE) signoff
+# Run one step of make test, print its wall time against its budget in seconds and keep the line for the summary.
+STEPS := build/steps.txt
+define timed
+	@start=$$(date +%s); $(MAKE) --no-print-directory $(3) || { echo "step: $(1): FAILED after $$(( $$(date +%s) - start )) s"; exit 1; }; \
+	  line="step: $(1): $$(( $$(date +%s) - start )) s of its $(2) s budget"; echo "$$line"; echo "$$line" >>$(STEPS)
+endef
+
+test:
+	@mkdir -p build && rm -f $(STEPS)
+	$(call timed,layouts and views,180,-j$(JOBS) views)
+	$(call timed,extraction and characterisation,1200,models rcx)
+	$(call timed,routed block,360,block)
+	$(call timed,unit proof drive and gate-level tests,120,unit proof drive gate-level)
+	$(call timed,signoff run,1200,signoff)
+	@echo "step times:"
+	@cat $(STEPS)
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
