@@ -1,5 +1,8 @@
 # dp12t cell table
+import math
+from collections.abc import Mapping
 from dataclasses import dataclass, field
+from numbers import Real
 
 
 @dataclass(frozen=True)
@@ -112,6 +115,30 @@ CELLS = {
 
 SUPPLY = "VDD"
 GROUND = "VSS"
+
+
+class CellError(Exception):
+    pass
+
+
+def check_held(cell):
+    """Fail on a held load that is not on another output of the cell or is no finite load above zero."""
+    if not isinstance(cell.held, Mapping):
+        raise CellError(f"{cell.name}: held is {cell.held!r}, not a mapping of outputs")
+    for output, loads in cell.held.items():
+        if output not in cell.outputs:
+            raise CellError(f"{cell.name}: held names {output!r}, which is no output of the cell")
+        if not isinstance(loads, Mapping):
+            raise CellError(f"{cell.name}: held on {output} is {loads!r}, not a mapping of other outputs to farads")
+        for other, farads in loads.items():
+            if other not in cell.outputs or other == output:
+                raise CellError(f"{cell.name}: {output} holds a load on {other!r}, which is no other output")
+            if isinstance(farads, bool) or not isinstance(farads, Real):
+                raise CellError(f"{cell.name}: {output} holds {farads!r} on {other}, which is no number of farads")
+            if not math.isfinite(farads):
+                raise CellError(f"{cell.name}: {output} holds {farads!r} F on {other}, which is not finite")
+            if farads <= 0:
+                raise CellError(f"{cell.name}: {output} holds {farads!r} F on {other}, which is not above zero")
 
 
 def pin_direction(cell, pin):

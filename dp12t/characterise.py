@@ -137,8 +137,23 @@ def toggles(cell, pin, side):
     return driven, floating, before, after
 
 
+def check_held(cell):
+    """The cell table's held loads, none of them above the table's largest load."""
+    try:
+        table.check_held(cell)
+    except table.CellError as error:
+        raise CharacteriseError(str(error)) from None
+    largest = loads(cell)[-1] if cell.held else None
+    for output, others in cell.held.items():
+        for other, farads in others.items():
+            if farads > largest:
+                raise CharacteriseError(f"{cell.name}: {output} holds {farads * 1e15:g} fF on {other}, "
+                                        f"above the table's largest load of {largest * 1e15:g} fF")
+
+
 def plan(cell, corner, netlist_path, root):
     """The ngspice runs of one cell at one corner."""
+    check_held(cell)
     logic.check_cell(cell)
     netlist = switches.read(netlist_path, cell.name)
     check_ports(cell, netlist)
@@ -178,9 +193,6 @@ def arc_jobs(cell, pin, sides, common):
         jobs.append(Job("arc", pin=pin, side=sides[0], shared=sides, measured=measured, **common))
     for output in driven:
         if output in cell.held:
-            unknown = [other for other in cell.held[output] if other not in cell.outputs or other == output]
-            if unknown:
-                raise CharacteriseError(f"{cell.name}: {output} holds a load on {', '.join(unknown)}, which is no other output")
             jobs.append(Job("arc", pin=pin, side=sides[0], shared=sides, measured=(output,), held=dict(cell.held[output]), **common))
     return jobs
 
@@ -649,6 +661,8 @@ def run_jobs(jobs, workers, report=say):
 
 def characterise(names, corner_names, limits, netlists, lefs, root, workers, report=say):
     """Models of the named cells at the named corners, {corner: [model]}."""
+    if isinstance(workers, bool) or not isinstance(workers, int) or workers < 1:
+        raise CharacteriseError(f"workers is {workers!r}, not a whole number of 1 or more")
     corners = ngspice.corners(limits)
     missing = [name for name in corner_names if name not in corners]
     if missing:
@@ -657,6 +671,7 @@ def characterise(names, corner_names, limits, netlists, lefs, root, workers, rep
     for name in names:
         if name not in table.CELLS:
             raise CharacteriseError(f"{name} is not in the cell table")
+        check_held(table.CELLS[name])
         chosen.append(table.CELLS[name])
     areas = {cell.name: lef_area(lefs.format(cell=cell.name), cell.name) for cell in chosen}
     jobs = []
@@ -711,18 +726,31 @@ def main(argv=None):
     parser.add_argument("--lef", default="build/lef/{cell}.lef")
     parser.add_argument("--runs", default="build/characterise")
     parser.add_argument("--output", default="build/lib")
-    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
+    parser.add_argument("--workers", default=str(len(os.sched_getaffinity(0))))
     options = parser.parse_args(argv)
     try:
+        if not re.fullmatch(r"[0-9]+", options.workers) or int(options.workers) < 1:
+            raise CharacteriseError(f"--workers is {options.workers!r}, not a whole number of 1 or more")
         models = characterise(options.cells, options.corners, options.limits, options.netlist, options.lef,
-                              options.runs, options.workers)
+                              options.runs, int(options.workers))
         corners = ngspice.corners(options.limits)
         Path(options.output).mkdir(parents=True, exist_ok=True)
-        for name, entries in models.items():
-            path = Path(options.output) / f"{corners[name].library}.lib"
-            liberty.write(path, corners[name], entries)
-            say(f"characterise: wrote {path}")
-    except (CharacteriseError, ngspice.NgspiceError, measure.MeasureError, switches.NetlistError, logic.ExpressionError) as error:
+        # write every Liberty under a temporary name and read it back, then rename them all
+        unchecked = {}
+        try:
+            for name, entries in models.items():
+                path = Path(options.output) / f"{corners[name].library}.lib"
+                unchecked[path] = path.with_name(f"{path.name}.unchecked")
+                liberty.write(unchecked[path], corners[name], entries)
+                liberty.read_library(unchecked[path])
+            for path, written in unchecked.items():
+                os.replace(written, path)
+                say(f"characterise: wrote {path}")
+        finally:
+            for written in unchecked.values():
+                written.unlink(missing_ok=True)
+    except (CharacteriseError, ngspice.NgspiceError, measure.MeasureError, switches.NetlistError, logic.ExpressionError,
+            liberty.LibertyError) as error:
         print(f"characterise: FAILED: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,5 +1,14 @@
-# Liberty writer
+# Liberty writer and reader
+import argparse
+import math
+import re
+import sys
+from collections import namedtuple
+from pathlib import Path
+
 import numpy as np
+from liberty.parser import parse_liberty
+from liberty.types import EscapedString
 
 from dp12t import template
 
@@ -168,3 +177,279 @@ def write(path, corner, entries):
     lines.append("}")
 
     template.write_text(path, "\n".join(lines) + "\n")
+
+
+# Reading
+
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
+
+# Hold units and thresholds to the writer's, because any other value changes what every number means.
+UNITS = {"delay_model": "table_lookup", "capacitive_load_unit": "1,pf", "current_unit": "1uA", "leakage_power_unit": "1pW",
+         "pulling_resistance_unit": "1kohm", "time_unit": "1ns", "voltage_unit": "1V"}
+THRESHOLDS = {"input_threshold_pct_fall": 50, "input_threshold_pct_rise": 50, "output_threshold_pct_fall": 50,
+              "output_threshold_pct_rise": 50, "slew_derate_from_library": 1, "slew_lower_threshold_pct_fall": 20,
+              "slew_lower_threshold_pct_rise": 20, "slew_upper_threshold_pct_fall": 80, "slew_upper_threshold_pct_rise": 80}
+
+# A delay may be negative down to the start of the input's straight ramp: a slow edge can move an output
+# before it reaches 50 %, as EINV_X4's enable does at the slowest slew and lightest loads. Earlier is impossible.
+EARLIEST = THRESHOLDS["input_threshold_pct_rise"] / (THRESHOLDS["slew_upper_threshold_pct_rise"]
+                                                     - THRESHOLDS["slew_lower_threshold_pct_rise"])
+
+# attribute values by kind
+WORDS = {"direction": ("input", "output"), "timing_sense": ("positive_unate", "negative_unate", "non_unate"),
+         "timing_type": ("combinational", "three_state_enable", "three_state_disable"),
+         "dont_touch": ("true", "false"), "dont_use": ("true", "false"), "is_filler_cell": ("true", "false")}
+TEXTS = ("function", "three_state", "when", "related_pin")
+NAMES = ("default_operating_conditions", "variable_1", "variable_2")
+AMOUNTS = ("area", "capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance", "max_transition",
+           "default_max_transition", "cell_leakage_power", "value", "default_cell_leakage_power", "default_fanout_load",
+           "default_inout_pin_cap", "default_input_pin_cap", "default_output_pin_cap", "default_leakage_power_density")
+FIGURES = ("nom_process", "nom_temperature", "nom_voltage", "process", "temperature", "voltage")
+ROWS = ("index_1", "index_2", "values")
+
+# variables of each template kind, and the template kind of each table
+VARIABLES = {"lu_table_template": ("input_net_transition", "total_output_net_capacitance"),
+             "power_lut_template": ("input_transition_time", "total_output_net_capacitance")}
+TEMPLATE_OF = {kind: "lu_table_template" for kind in DELAY_TABLES} | {kind: "power_lut_template" for kind in POWER_TABLES}
+
+# every group the writer writes: its count of names, its attributes, those it always writes, and its groups
+Kind = namedtuple("Kind", "names attributes required groups")
+LIBRARY_FIGURES = ("default_cell_leakage_power", "default_fanout_load", "default_inout_pin_cap", "default_input_pin_cap",
+                   "default_output_pin_cap", "default_leakage_power_density", "nom_process", "nom_temperature", "nom_voltage",
+                   "default_operating_conditions", "default_max_transition")
+GROUPS = {
+    "library": Kind(1, (*UNITS, *THRESHOLDS, *LIBRARY_FIGURES), (*UNITS, *THRESHOLDS),
+                    ("operating_conditions", "lu_table_template", "power_lut_template", "cell")),
+    "operating_conditions": Kind(1, ("process", "temperature", "voltage"), ("process", "temperature", "voltage"), ()),
+    "lu_table_template": Kind(1, ("variable_1", "variable_2", "index_1", "index_2"), ("variable_1", "variable_2"), ()),
+    "power_lut_template": Kind(1, ("variable_1", "variable_2", "index_1", "index_2"), ("variable_1",), ()),
+    "cell": Kind(1, ("area", "dont_touch", "dont_use", "is_filler_cell", "cell_leakage_power"), ("area",), ("leakage_power", "pin")),
+    "leakage_power": Kind(0, ("value", "when"), ("value",), ()),
+    "pin": Kind(1, ("direction", "function", "three_state", "capacitance", "rise_capacitance", "fall_capacitance",
+                    "max_capacitance", "max_transition"), ("direction",), ("timing", "internal_power")),
+    "timing": Kind(0, ("related_pin", "when", "timing_sense", "timing_type"), ("related_pin", "timing_sense", "timing_type"),
+                   DELAY_TABLES),
+    "internal_power": Kind(0, ("related_pin", "when"), (), POWER_TABLES),
+} | {kind: Kind(1, ROWS, ("values",), ()) for kind in DELAY_TABLES + POWER_TABLES}
+
+
+class LibertyError(Exception):
+    pass
+
+
+def text_of(value):
+    return str(value).strip().strip('"')
+
+
+def read_library(path):
+    """Parse a Liberty file and check every group, attribute and table in it."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise LibertyError(f"{path}: cannot read: {error.strerror or error}") from None
+    except UnicodeDecodeError as error:
+        raise LibertyError(f"{path}: cannot read: byte {error.start} is not UTF-8") from None
+    try:
+        library = parse_liberty(text)
+    except Exception as error:
+        # the parser raises its own errors, lark's and ValueError; each means the file is unreadable
+        raise LibertyError(f"{path}: cannot parse: {' '.join(str(error).split()) or type(error).__name__}") from None
+    if library.group_name != "library":
+        raise LibertyError(f"{path}: the top group is {library.group_name}, not library")
+    check_library(library, str(path))
+    return library
+
+
+def first(group, key):
+    found = group.get_attributes(key)
+    return found[0] if found else None
+
+
+def label(group):
+    """A group's name as a reader finds it: kind, argument and the pins or condition that tell it apart."""
+    words = [text_of(argument) for argument in group.args]
+    for key in ("related_pin", "when", "timing_type"):
+        if first(group, key) is not None:
+            words.append(f"{key} {text_of(first(group, key))}")
+    return f"{group.group_name} ({', '.join(words)})" if words else group.group_name
+
+
+def numbers(group, key, where):
+    """The rows of a quoted list of numbers, such as values or index_1, as a 2-D array."""
+    found = first(group, key)
+    if found is None:
+        raise LibertyError(f"{where}: no {key}")
+    rows = []
+    for item in found if isinstance(found, list) else [found]:
+        if not isinstance(item, EscapedString):
+            raise LibertyError(f"{where}: {key} holds {str(item)[:40]!r}, which is no quoted row of numbers")
+        words = [word.strip() for word in item.value.split(",")]
+        wrong = next((word for word in words if not NUMBER.fullmatch(word)), None)
+        if wrong is not None:
+            raise LibertyError(f"{where}: {key} holds {wrong[:40]!r}, which is no number")
+        endless = next((word for word in words if not math.isfinite(float(word))), None)
+        if endless is not None:
+            raise LibertyError(f"{where}: {key} holds {endless[:40]!r}, which is not finite")
+        rows.append([float(word) for word in words])
+    if not rows or len({len(row) for row in rows}) != 1:
+        raise LibertyError(f"{where}: the rows of {key} differ in length")
+    return np.array(rows)
+
+
+def not_negative(values, key, where):
+    below = values[values < 0]
+    if below.size:
+        raise LibertyError(f"{where}: {key} holds {below[0]:g}, which is negative")
+
+
+def figure(value, name, where):
+    """A finite number of a simple attribute."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise LibertyError(f"{where}: {name} is {str(value)[:40]!r}, which is no number")
+    if not math.isfinite(value):
+        raise LibertyError(f"{where}: {name} is {value}, which is not finite")
+    return float(value)
+
+
+def check_attribute(name, value, where):
+    if name in UNITS:
+        found = ",".join(text_of(item) for item in value) if isinstance(value, list) else text_of(value)
+        if found != UNITS[name]:
+            shown = (lambda text: f"({text})") if name == "capacitive_load_unit" else (lambda text: text)
+            raise LibertyError(f"{where}: {name} is {shown(found)}, not {shown(UNITS[name])}")
+    elif name in THRESHOLDS:
+        if figure(value, name, where) != THRESHOLDS[name]:
+            raise LibertyError(f"{where}: {name} is {value}, not {THRESHOLDS[name]}")
+    elif name in WORDS:
+        if isinstance(value, EscapedString) or text_of(value) not in WORDS[name]:
+            raise LibertyError(f"{where}: {name} is {str(value)[:40]}, not one of {', '.join(WORDS[name])}")
+    elif name in TEXTS:
+        if not isinstance(value, EscapedString) or not text_of(value):
+            raise LibertyError(f"{where}: {name} is {str(value)[:40]!r}, not a quoted expression")
+    elif name in NAMES:
+        if isinstance(value, (list, EscapedString)) or not re.fullmatch(r"\w+", text_of(value)):
+            raise LibertyError(f"{where}: {name} is {str(value)[:40]!r}, not a name")
+    elif name in AMOUNTS:
+        if figure(value, name, where) < 0:
+            raise LibertyError(f"{where}: {name} is {value}, which is negative")
+    elif name in FIGURES:
+        figure(value, name, where)
+
+
+def check_table(group, where, templates):
+    """Indices of a template or table, and a table's values against them."""
+    kind = group.group_name
+    if kind in VARIABLES:
+        variables = [text_of(first(group, key)) for key in ("variable_1", "variable_2") if first(group, key) is not None]
+        for at, variable in enumerate(variables):
+            if variable != VARIABLES[kind][at]:
+                raise LibertyError(f"{where}: variable_{at + 1} is {variable}, not {VARIABLES[kind][at]}")
+    else:
+        template = templates.get((TEMPLATE_OF[kind], text_of(group.args[0])))
+        if template is None:
+            raise LibertyError(f"{where}: the library has no {TEMPLATE_OF[kind]} ({text_of(group.args[0])})")
+        variables = [key for key in ("variable_1", "variable_2") if first(template, key) is not None]
+    indices = []
+    for at in (1, 2):
+        key = f"index_{at}"
+        if at > len(variables):
+            if first(group, key) is not None:
+                raise LibertyError(f"{where}: {key} where the template has {len(variables)} variable")
+            continue
+        row = numbers(group, key, where)
+        if row.shape[0] != 1:
+            raise LibertyError(f"{where}: {key} has {row.shape[0]} rows")
+        not_negative(row, key, where)
+        if np.any(np.diff(row[0]) <= 0):
+            raise LibertyError(f"{where}: {key} does not rise from entry to entry")
+        indices.append(row[0])
+    if kind in VARIABLES:
+        return
+    values = numbers(group, "values", where)
+    shape = tuple(len(index) for index in indices)
+    if values.shape != shape and not (len(shape) == 1 and values.shape == (1, shape[0])):
+        raise LibertyError(f"{where}: values are {values.shape[0]} by {values.shape[1]}, "
+                           f"the indices ask for {' by '.join(str(size) for size in shape)}")
+    if kind in ("rise_transition", "fall_transition"):
+        not_negative(values, "values", where)
+    if kind in ("cell_rise", "cell_fall"):
+        earliest = -indices[0] * EARLIEST
+        rows, columns = np.nonzero(values < earliest[:, None])
+        if rows.size:
+            value, slew = values[rows[0], columns[0]], indices[0][rows[0]]
+            raise LibertyError(f"{where}: values holds {value:g} at slew {slew:g}, "
+                               f"before the input ramp begins at {earliest[rows[0]]:g}")
+
+
+def check_group(group, where, templates):
+    kind = GROUPS[group.group_name]
+    if group.defines:
+        raise LibertyError(f"{where}: unknown {group.defines[0]}")
+    if len(group.args) != kind.names:
+        raise LibertyError(f"{where}: {group.group_name} has {len(group.args)} names, not {kind.names}")
+    seen = set()
+    for attribute in group.attributes:
+        if attribute.name not in kind.attributes:
+            raise LibertyError(f"{where}: unknown attribute {attribute.name}")
+        if attribute.name in seen:
+            raise LibertyError(f"{where}: a second {attribute.name}")
+        seen.add(attribute.name)
+        check_attribute(attribute.name, attribute.value, where)
+    missing = [name for name in kind.required if name not in seen]
+    if missing:
+        raise LibertyError(f"{where}: no {missing[0]}")
+    if group.group_name in VARIABLES or group.group_name in TEMPLATE_OF:
+        check_table(group, where, templates)
+    children = set()
+    for child in group.groups:
+        if child.group_name not in kind.groups:
+            raise LibertyError(f"{where}: unknown group {label(child)}")
+        inner = f"{where}: {label(child)}"
+        check_group(child, inner, templates)
+        key = child.group_name if child.group_name in TEMPLATE_OF else label(child)
+        if key in children:
+            raise LibertyError(f"{where}: a second {key}")
+        children.add(key)
+
+
+def check_library(library, where):
+    """Fail on any group, attribute or value that the writer would not write."""
+    templates = {(group.group_name, text_of(group.args[0])): group for group in library.groups
+                 if group.group_name in VARIABLES and len(group.args) == 1}
+    check_group(library, where, templates)
+    conditions = first(library, "default_operating_conditions")
+    if conditions is not None and not library.get_groups("operating_conditions", text_of(conditions)):
+        raise LibertyError(f"{where}: default_operating_conditions names no operating_conditions group")
+    if not library.get_groups("cell"):
+        raise LibertyError(f"{where}: no cell")
+
+
+# Command line
+
+class Arguments(argparse.ArgumentParser):
+    def error(self, message):
+        self.exit(2, f"liberty: FAILED: {message}\n")
+
+
+def main(argv=None):
+    parser = Arguments(description="Read dp12t Liberty files and check every group, attribute and table")
+    parser.add_argument("files", nargs="+")
+    options = parser.parse_args(argv)
+    # check every file before any is reported
+    counts = []
+    try:
+        for path in options.files:
+            counts.append((path, len(read_library(path).get_groups("cell"))))
+    except LibertyError as error:
+        print(f"liberty: FAILED: {error}", file=sys.stderr)
+        return 1
+    for path, count in counts:
+        print(f"liberty: {path}: {count} cells")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

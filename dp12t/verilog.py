@@ -1,114 +1,48 @@
 # Verilog writer
 import argparse
-import re
 import sys
 from pathlib import Path
 
-import numpy as np
-from liberty.parser import parse_liberty
-from liberty.types import EscapedString
-
 from dp12t import cells as table
 from dp12t import logic, template
+from dp12t.liberty import LibertyError, numbers, read_library, text_of
 
 # the specify delays are the table entries at the 4th slew and the 4th load of 7
 SLEW_AT = 3
 LOAD_AT = 3
-
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
 class VerilogError(Exception):
     pass
 
 
-def text_of(value):
-    return str(value).strip().strip('"')
-
-
-def read_library(path):
-    """Parse a Liberty file and check every table in it."""
-    try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise VerilogError(f"cannot read {path}: {error}") from None
-    try:
-        library = parse_liberty(text)
-    except Exception as error:
-        # the parser raises its own errors, lark's and ValueError; each means the file is unreadable
-        raise VerilogError(f"{path}: cannot parse: {str(error).strip() or type(error).__name__}") from None
-    if library.group_name != "library":
-        raise VerilogError(f"{path}: the top group is {library.group_name}, not library")
-    check_tables(library, str(path))
-    return library
-
-
-def label(group):
-    """A group's name as a reader finds it: kind, argument and the pins or condition that tell it apart."""
-    words = [text_of(argument) for argument in group.args]
-    for key in ("related_pin", "when", "timing_type"):
-        if group.get(key) is not None:
-            words.append(f"{key} {text_of(group[key])}")
-    return f"{group.group_name} ({', '.join(words)})" if words else group.group_name
-
-
-def numbers(group, key, where):
-    """The rows of a quoted list of numbers, such as values or index_1, as a 2-D array."""
-    found = group.get(key)
-    if found is None:
-        raise VerilogError(f"{where} has no {key}")
-    rows = []
-    for item in found if isinstance(found, list) else [found]:
-        if not isinstance(item, EscapedString):
-            raise VerilogError(f"{where}: {key} holds {str(item)[:40]!r}, which is no quoted row of numbers")
-        words = [word.strip() for word in item.value.split(",")]
-        wrong = next((word for word in words if not NUMBER.fullmatch(word)), None)
-        if wrong is not None:
-            raise VerilogError(f"{where}: {key} holds {wrong[:40]!r}, which is no number")
-        rows.append([float(word) for word in words])
-    if not rows or len({len(row) for row in rows}) != 1:
-        raise VerilogError(f"{where}: the rows of {key} differ in length")
-    return np.array(rows)
-
-
-def check_tables(group, where):
-    """Fail on any table whose values are not numbers or do not fit its indices."""
-    where = f"{where}: {label(group)}" if group.group_name != "library" else where
-    if group.get("values") is not None:
-        values = numbers(group, "values", where)
-        first = numbers(group, "index_1", where)
-        shape = (first.shape[1],)
-        if group.get("index_2") is not None:
-            shape = (first.shape[1], numbers(group, "index_2", where).shape[1])
-        if values.shape != shape and not (len(shape) == 1 and values.shape == (1, shape[0])):
-            raise VerilogError(f"{where}: values are {values.shape[0]} by {values.shape[1]}, "
-                               f"the indices ask for {' by '.join(str(size) for size in shape)}")
-    for child in group.groups:
-        check_tables(child, where)
-
-
-def library_cell(library, name):
+def library_cell(library, name, path):
     for group in library.get_groups("cell"):
         if text_of(group.args[0]) == name:
             return group
-    raise VerilogError(f"{text_of(library.args[0])} has no cell {name}")
+    raise VerilogError(f"{path} has no cell {name}")
 
 
 def entry(timing, kind):
     """A table's value at the stated point, with its indices."""
-    found = timing.get_group(kind)
-    if found is None:
-        raise VerilogError(f"the arc from {text_of(timing['related_pin'])} has no {kind}")
-    values = numbers(found, "values", kind)
-    slews, loads = numbers(found, "index_1", kind)[0], numbers(found, "index_2", kind)[0]
+    related = text_of(timing["related_pin"])
+    found = timing.get_groups(kind)
+    if not found:
+        raise VerilogError(f"the arc from {related} has no {kind}")
+    values = numbers(found[0], "values", kind)
+    slews, loads = numbers(found[0], "index_1", kind)[0], numbers(found[0], "index_2", kind)[0]
     if values.shape != (len(slews), len(loads)) or values.shape[0] <= SLEW_AT or values.shape[1] <= LOAD_AT:
-        raise VerilogError(f"{kind} of the arc from {text_of(timing['related_pin'])} is {values.shape}, too small")
-    return float(values[SLEW_AT, LOAD_AT]), float(slews[SLEW_AT]), float(loads[LOAD_AT])
+        raise VerilogError(f"{kind} of the arc from {related} is {values.shape}, too small")
+    value = float(values[SLEW_AT, LOAD_AT])
+    if value < 0:
+        raise VerilogError(f"{kind} of the arc from {related} is {value:g} ns at slew {slews[SLEW_AT]:g} ns and load "
+                           f"{loads[LOAD_AT]:g} pF, and a path delay in a specify block cannot be negative")
+    return value, float(slews[SLEW_AT]), float(loads[LOAD_AT])
 
 
 def unconditioned(pin, related, kind):
     found = [timing for timing in pin.get_groups("timing")
-             if text_of(timing["related_pin"]) == related and text_of(timing.get("timing_type", "combinational")) == kind
+             if text_of(timing["related_pin"]) == related and text_of(timing["timing_type"]) == kind
              and timing.get("when") is None]
     if len(found) != 1:
         raise VerilogError(f"pin {text_of(pin.args[0])} has {len(found)} unconditioned {kind} arcs from {related}")
@@ -127,7 +61,7 @@ def delays(cell, library_cell_group):
         for source in cell.inputs:
             if source not in related:
                 continue
-            kinds = {text_of(timing.get("timing_type", "combinational")) for timing in pin.get_groups("timing")
+            kinds = {text_of(timing["timing_type"]) for timing in pin.get_groups("timing")
                      if text_of(timing["related_pin"]) == source}
             if "three_state_enable" in kinds:
                 enable = unconditioned(pin, source, "three_state_enable")
@@ -209,11 +143,11 @@ def main(argv=None):
         texts = {}
         for cell_name in options.cells:
             cell = table.CELLS[cell_name]
-            group = library_cell(library, cell.name) if cell.inputs or cell.outputs else None
+            group = library_cell(library, cell.name, options.lib) if cell.inputs or cell.outputs else None
             try:
                 texts[cell.name] = module(cell, name, group)
-            except VerilogError as error:
-                raise VerilogError(f"{name}: cell {cell.name}: {error}") from None
+            except (VerilogError, LibertyError) as error:
+                raise VerilogError(f"{options.lib}: cell {cell.name}: {error}") from None
 
         # write them
         Path(options.output).mkdir(parents=True, exist_ok=True)
@@ -221,7 +155,7 @@ def main(argv=None):
             path = Path(options.output) / f"{cell_name}.v"
             template.write_text(path, text)
             print(f"verilog: wrote {path}")
-    except (VerilogError, logic.ExpressionError, OSError) as error:
+    except (VerilogError, LibertyError, logic.ExpressionError, OSError) as error:
         print(f"verilog: FAILED: {error}", file=sys.stderr)
         return 1
     return 0

@@ -10,6 +10,7 @@ import pytest
 
 from dp12t import cells, characterise, logic, measure, ngspice, switches
 from dp12t.characterise import CharacteriseError
+from test_liberty import three_state_entry
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "characterise"
@@ -232,6 +233,109 @@ def test_held_load_on_no_other_output_fails(tmp_path, held):
     cell = dataclasses.replace(cells.CELLS["FAI_X2"], held=held)
     with pytest.raises(CharacteriseError, match="which is no other output"):
         fai_jobs(tmp_path, cell)
+
+
+def test_committed_held_loads_pass():
+    print("check: every held load of the cell table is on another output and above zero")
+    for cell in cells.CELLS.values():
+        cells.check_held(cell)
+
+
+# (held, what the one line says)
+BAD_HELD = {
+    "an output the cell lacks": ({"nokit": {"CON": 15e-15}}, "FAI_X2: held names 'nokit', which is no output of the cell"),
+    "a load on a non-output": ({"SN": {"A": 15e-15}}, "FAI_X2: SN holds a load on 'A', which is no other output"),
+    "a load on the output itself": ({"SN": {"SN": 15e-15}}, "FAI_X2: SN holds a load on 'SN', which is no other output"),
+    "a negative load": ({"SN": {"CON": -15e-15}}, "FAI_X2: SN holds -1.5e-14 F on CON, which is not above zero"),
+    "the least negative load": ({"SN": {"CON": -5e-324}}, "FAI_X2: SN holds -5e-324 F on CON, which is not above zero"),
+    "a load of zero": ({"SN": {"CON": 0.0}}, "FAI_X2: SN holds 0.0 F on CON, which is not above zero"),
+    "a load of nan": ({"SN": {"CON": float("nan")}}, "FAI_X2: SN holds nan F on CON, which is not finite"),
+    "an infinite load": ({"SN": {"CON": float("inf")}}, "FAI_X2: SN holds inf F on CON, which is not finite"),
+    "a load in text": ({"SN": {"CON": "15f"}}, "FAI_X2: SN holds '15f' on CON, which is no number of farads"),
+    "a load of True": ({"SN": {"CON": True}}, "FAI_X2: SN holds True on CON, which is no number of farads"),
+    "a load of None": ({"SN": {"CON": None}}, "FAI_X2: SN holds None on CON, which is no number of farads"),
+    "held as a list": ([("SN", {"CON": 15e-15})], "FAI_X2: held is [('SN', {'CON': 1.5e-14})], not a mapping of outputs"),
+    "a load with no output": ({"SN": 15e-15}, "FAI_X2: held on SN is 1.5e-14, not a mapping of other outputs to farads"),
+    "loads as a list": ({"SN": [("CON", 15e-15)]}, "FAI_X2: held on SN is [('CON', 1.5e-14)], not a mapping of other outputs to farads"),
+}
+
+
+@pytest.mark.parametrize("case", BAD_HELD)
+def test_bad_held_load_fails_before_any_run(tmp_path, monkeypatch, case):
+    held, message = BAD_HELD[case]
+    print(f"check: {case} stops the characteriser with '{message}'")
+    with pytest.raises(cells.CellError, match=re.escape(message)):
+        cells.check_held(dataclasses.replace(cells.CELLS["FAI_X2"], held=held))
+    # through the characteriser, with no netlist, LEF or ngspice reached
+    monkeypatch.setitem(cells.CELLS, "FAI_X2", dataclasses.replace(cells.CELLS["FAI_X2"], held=held))
+    monkeypatch.setenv("PATH", str(tmp_path / "no_tools"))
+    with pytest.raises(CharacteriseError) as error:
+        characterise.characterise(["FAI_X2"], ["tt"], LIMITS, str(tmp_path / "absent" / "{cell}.spice"),
+                                  str(tmp_path / "absent" / "{cell}.lef"), tmp_path / "runs", 1)
+    print(error.value)
+    assert str(error.value) == message and not (tmp_path / "runs").exists()
+    with pytest.raises(CharacteriseError, match=re.escape(message)):
+        characterise.plan(cells.CELLS["FAI_X2"], ngspice.corners(LIMITS)["tt"], CASES / "absent.spice", tmp_path)
+
+
+def test_held_load_within_the_table(tmp_path):
+    largest = characterise.loads(cells.CELLS["FAI_X2"])[-1]
+    print(f"check: held loads of 5e-324 F and {largest * 1e15:g} fF plan, {largest * 1.001e15:g} fF fails")
+    for farads in (5e-324, largest):
+        fai_jobs(tmp_path, dataclasses.replace(cells.CELLS["FAI_X2"], held={"SN": {"CON": farads}}))
+    with pytest.raises(CharacteriseError, match="above the table's largest load of 600 fF"):
+        fai_jobs(tmp_path, dataclasses.replace(cells.CELLS["FAI_X2"], held={"SN": {"CON": largest * 1.001}}))
+
+
+@pytest.mark.parametrize("workers", [0, -1, 1.5, "2", True])
+def test_workers_below_one_or_not_whole_fail(tmp_path, workers):
+    print(f"check: {workers!r} workers stops the characteriser before anything is read")
+    with pytest.raises(CharacteriseError, match=re.escape(f"workers is {workers!r}, not a whole number of 1 or more")):
+        characterise.characterise(["INV_X4"], ["tt"], LIMITS, str(tmp_path / "absent.spice"), LEF, tmp_path / "runs", workers)
+    assert not (tmp_path / "runs").exists()
+
+
+@pytest.mark.parametrize("slew, good", [(0.0, True), (-1e-15, False)])
+def test_written_liberty_is_read_back(tmp_path, monkeypatch, capsys, slew, good):
+    entry = three_state_entry()
+    entry["pins"]["ZN"]["timing"][0]["tables"]["rise_transition"][0, 0] = slew
+    monkeypatch.setattr(characterise, "characterise", lambda *arguments: {"tt": [entry]})
+    returned = characterise.main(["EINV_X4", "--corners", "tt", "--output", str(tmp_path / "lib")])
+    output = capsys.readouterr()
+    with capsys.disabled():
+        print(f"check: a written rise_transition of {slew * 1e12:g} ps {'is kept' if good else 'fails and leaves no file'}")
+        print(output.out + output.err, end="")
+    written = sorted(path.name for path in (tmp_path / "lib").iterdir())
+    if good:
+        assert returned == 0 and written == ["dp12t_tt_1p20V_25C.lib"]
+    else:
+        assert returned == 1 and written == [] and not output.out
+        assert output.err == (f"characterise: FAILED: {tmp_path / 'lib' / 'dp12t_tt_1p20V_25C.lib.unchecked'}: cell (EINV_X4): pin (ZN): "
+                              "timing (related_pin A, timing_type combinational): rise_transition (delay_7x7): values holds -1e-06, "
+                              "which is negative\n")
+
+
+# The window of a run with a held load follows the heavier of the swept and the held load. Held at
+# 8 fF and 0.01 fF either side, the second column's 8 fF is first the lighter, then the heavier load.
+# Each 0.01 fF gives 1 ps of window, ten steps of its 0.1 ps grid.
+@pytest.mark.parametrize("held_fF, heavier_held", [(8.01, {0, 1}), (7.99, {0}), (15, {0, 1}), (1, set())])
+def test_windows_follow_the_heavier_load(tmp_path, held_fF, heavier_held):
+    cell = cells.CELLS["FAI_X2"]
+    farads = held_fF * 1e-15
+    planned = fai_jobs(tmp_path, dataclasses.replace(cell, held={"SN": {"CON": farads}}))
+    job = next(job for job in planned if "SN" in job.measured)
+    _, control, windows, _ = characterise.arc_deck(job)
+    loads = characterise.loads(cell)
+    for column, load in enumerate(loads):
+        heavier = farads if column in heavier_held else load
+        assert (farads > load) == (column in heavier_held)
+        for row, slew in enumerate(characterise.SLEWS):
+            first, second, end = windows[row, column]
+            length = characterise.ramp(slew) + characterise.settle(cell, heavier, slew)
+            assert second == pytest.approx(first + length, abs=1e-15) and end == pytest.approx(second + length, abs=1e-15)
+        print(f"held {held_fF:g} fF, swept {load * 1e15:g} fF: window {(windows[0, column][1] - windows[0, column][0]) * 1e12:.1f} ps "
+              f"at the first slew, following {'the held' if heavier is farads else 'the swept'} load")
+    assert {line.split("= ")[1] for line in control if line.startswith("alter cload_con ")} == {f"{farads:.6g}"}
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])

@@ -1,4 +1,6 @@
-# Liberty writer
+# Liberty writer and reader
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -140,3 +142,150 @@ def test_committed_unconditioned_tables_are_the_slowest_state(corner):
                     assert np.array_equal(stated, np.max(states, axis=0))
                     compared += 1
     assert compared > 0
+
+
+# reader
+
+CASES = ROOT / "tests" / "cases" / "liberty"
+COMMITTED = sorted((ROOT / "lib").glob("*.lib"))
+
+
+def test_committed_libraries_read():
+    print("check: the reader's command passes both committed Liberty files")
+    done = subprocess.run([sys.executable, "-m", "dp12t.liberty", *map(str, COMMITTED)], cwd=ROOT, capture_output=True, text=True,
+                          env={"PYTHONPATH": str(ROOT), "PATH": "/usr/bin:/bin"})
+    print(done.stdout, done.stderr, sep="")
+    assert done.returncode == 0 and not done.stderr
+    assert done.stdout.splitlines() == [f"liberty: {path}: 8 cells" for path in COMMITTED]
+
+
+def names_written(group, found):
+    """(group kind, attribute or group kind) for everything under group."""
+    for attribute in group.attributes:
+        found.add((group.group_name, attribute.name))
+    for child in group.groups:
+        found.add((group.group_name, child.group_name))
+        names_written(child, found)
+    return found
+
+
+def test_reader_knows_exactly_what_the_writer_writes(tmp_path):
+    print("check: every attribute and group of the written Liberty is one the reader knows, and the reader knows no other")
+    entries = [three_state_entry(), dict(name="TAP", area=4.8384, pins={}, leakage=[], cell_leakage=None),
+               dict(name="FILL1", area=2.4192, pins={}, leakage=[], cell_leakage=None, filler=True)]
+    path, _ = written(tmp_path, entries)
+    found = set()
+    for library in [path, *COMMITTED]:
+        names_written(liberty.read_library(library), found)
+    known = {(kind, name) for kind, spec in liberty.GROUPS.items() for name in (*spec.attributes, *spec.groups)}
+    print(f"{len(found)} names written, {len(known)} known")
+    assert found == known
+
+
+def replaced(tmp_path, old, new):
+    text = (CASES / "inv_x4.lib").read_text()
+    assert old in text, old
+    path = tmp_path / "case.lib"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+# (text in inv_x4.lib, its replacement, what the one line says or None where the file must pass)
+EARLIEST = -0.0186 * 50 / 60
+ALTERED = {
+    "the base": ("area : 14.5152;", "area : 14.5152;", None),
+    "garbled number in a table": ("0.206138", "0.20x6138", "values holds '0.20x6138', which is no number"),
+    "nan in a table": ("0.206138", "nan", "values holds 'nan', which is no number"),
+    "delay just after the input ramp begins": ('"0.0163722', f'"{EARLIEST + 1e-6:.6f}', None),
+    "delay just before the input ramp begins": ('"0.0163722', f'"{EARLIEST - 1e-6:.6f}',
+                                                "cell_fall (delay_7x7): values holds -0.015501 at slew 0.0186, before the input ramp"),
+    "slew of zero": ('"0.0100317', '"0', None),
+    "slew just below zero": ('"0.0100317', '"-1e-06', "rise_transition (delay_7x7): values holds -1e-06, which is negative"),
+    "infinite slew": ('"0.0077619', '"1e999', "fall_transition (delay_7x7): values holds '1e999', which is not finite"),
+    "negative energy": ('"0.00467624', '"-0.00467624', None),
+    "infinite energy": ('"0.00467624', '"-1e999', "rise_power (energy_7x7): values holds '-1e999', which is not finite"),
+    "load index just below zero": ('          index_2 ("0.004', '          index_2 ("-1e-06', "index_2 holds -1e-06, which is negative"),
+    "load index that does not rise": ('          index_2 ("0.004, 0.016', '          index_2 ("0.016, 0.016', "index_2 does not rise"),
+    "capacitance of zero": ("  capacitance : 0.0120526", "  capacitance : 0", None),
+    "capacitance just below zero": ("  capacitance : 0.0120526", "  capacitance : -1e-06", "pin (A): capacitance is -1e-06, which is negative"),
+    "infinite fall_capacitance": ("fall_capacitance : 0.0120505", "fall_capacitance : 1e999", "fall_capacitance is inf, which is not finite"),
+    "nan max_capacitance": ("max_capacitance : 1.2", "max_capacitance : nan", "max_capacitance is 'nan', which is no number"),
+    "negative max_capacitance": ("max_capacitance : 1.2", "max_capacitance : -1.2", "max_capacitance is -1.2, which is negative"),
+    "garbled area": ("area : 14.5152", "area : 14.5x152", "cell (INV_X4): area is '14.5x152', which is no number"),
+    "time unit in ps": ('time_unit : "1ns"', 'time_unit : "1ps"', "time_unit is 1ps, not 1ns"),
+    "no time unit": ('  time_unit : "1ns";\n', "", ": no time_unit"),
+    "load unit in fF": ("capacitive_load_unit (1,pf)", "capacitive_load_unit (1,ff)", "capacitive_load_unit is (1,ff), not (1,pf)"),
+    "other delay threshold": ("input_threshold_pct_rise : 50", "input_threshold_pct_rise : 40", "input_threshold_pct_rise is 40, not 50"),
+    "unknown attribute": ("area : 14.5152;", "area : 14.5152;\n    cell_footprint : inv;", "cell (INV_X4): unknown attribute cell_footprint"),
+    "unknown group": ("      max_transition : 2.5074;\n", "      max_transition : 2.5074;\n      receiver_capacitance () {\n      }\n",
+                      "pin (A): unknown group receiver_capacitance"),
+    "define": ("delay_model : table_lookup;", 'delay_model : table_lookup;\n  define (k_area, cell, float);', "unknown define"),
+    "second attribute": ("area : 14.5152;", "area : 14.5152;\n    area : 1;", "cell (INV_X4): a second area"),
+    "second table": ("        cell_fall (delay_7x7) {", "        cell_rise (delay_7x7) {", "a second cell_rise"),
+    "no timing_type": ("        timing_type : combinational;\n", "", "timing (related_pin A): no timing_type"),
+    "unquoted related_pin": ('related_pin : "A";', "related_pin : A;", "related_pin is 'A', not a quoted expression"),
+    "other direction": ("direction : input;", "direction : inout;", "direction is inout, not one of input, output"),
+    "other variable": ("variable_1 : input_net_transition;", "variable_1 : input_transition_time;",
+                       "lu_table_template (delay_7x7): variable_1 is input_transition_time, not input_net_transition"),
+    "table of no template": ("        cell_fall (delay_7x7) {", "        cell_fall (delay_8x8) {",
+                             "the library has no lu_table_template (delay_8x8)"),
+    "no operating conditions of that name": ("default_operating_conditions : dp12t_tt_1p20V_25C;", "default_operating_conditions : nokit;",
+                                             "default_operating_conditions names no operating_conditions group"),
+}
+
+
+@pytest.mark.parametrize("case", ALTERED)
+def test_altered_library(tmp_path, capsys, case):
+    old, new, message = ALTERED[case]
+    path = replaced(tmp_path, old, new)
+    returned, lines = said(capsys, f"check: {case} {'fails with ' + repr(message) if message else 'reads'}", [path])
+    assert len(lines) == 1
+    if message is None:
+        assert returned == 0 and lines == [f"liberty: {path}: 1 cells"]
+    else:
+        assert returned == 1 and lines[0].startswith(f"liberty: FAILED: {path}: ") and message in lines[0]
+
+
+def said(capsys, check, paths):
+    """The reader's return and the lines it printed, shown after the check line."""
+    returned = liberty.main([str(path) for path in paths])
+    output = capsys.readouterr()
+    lines = (output.out + output.err).splitlines()
+    with capsys.disabled():
+        print("\n".join([check, *lines]))
+    return returned, lines
+
+
+def test_library_without_cells_fails(tmp_path, capsys):
+    text = (CASES / "inv_x4.lib").read_text()
+    path = tmp_path / "case.lib"
+    path.write_text(text[:text.index("  cell (INV_X4) {")] + "}\n")
+    returned, lines = said(capsys, "check: a library with its header and no cell fails", [path])
+    assert returned == 1 and lines == [f"liberty: FAILED: {path}: no cell"]
+
+
+def test_one_line_when_a_good_file_comes_first(tmp_path, capsys):
+    path = replaced(tmp_path, "0.206138", "0.20x6138")
+    returned, lines = said(capsys, "check: a good file before a bad one gives the failure alone", [COMMITTED[0], path])
+    assert returned == 1 and len(lines) == 1 and lines[0].startswith(f"liberty: FAILED: {path}: ")
+
+
+def test_every_good_file_is_reported(capsys):
+    returned, lines = said(capsys, "check: each good file has its line", [CASES / "inv_x4.lib", *COMMITTED])
+    assert returned == 0 and lines == [f"liberty: {CASES / 'inv_x4.lib'}: 1 cells"] + [f"liberty: {path}: 8 cells" for path in COMMITTED]
+
+
+def test_no_file_fails_in_one_line(capsys):
+    with pytest.raises(SystemExit) as stop:
+        said(capsys, "check: the command without a file", [])
+    lines = capsys.readouterr().err.splitlines()
+    print("\n".join(lines))
+    assert stop.value.code == 2 and lines == ["liberty: FAILED: the following arguments are required: files"]
+
+
+@pytest.mark.xfail(strict=True, reason="the reader takes a delay down to the start of its input ramp, because the committed Liberty "
+                                       "holds EINV_X4 EN to ZN enable delays down to -174 ps at tt and -5 ps at ss at the slowest slew")
+def test_any_negative_delay_fails(tmp_path, capsys):
+    path = replaced(tmp_path, '"0.0163722', '"-0.001')
+    returned, lines = said(capsys, "check: a cell_fall of -1 ps at the fastest slew fails", [path])
+    assert returned == 1

@@ -25,9 +25,9 @@ def committed():
 
 def table_entry(library_cell, output, related, kind, table):
     """The value of the arc's table at the stated indices, with the slew and load there."""
-    pin = next(pin for pin in library_cell.get_groups("pin") if verilog.text_of(pin.args[0]) == output)
-    arcs = [arc for arc in pin.get_groups("timing") if verilog.text_of(arc["related_pin"]) == related
-            and verilog.text_of(arc.get("timing_type", "combinational")) == kind and arc.get("when") is None]
+    pin = next(pin for pin in library_cell.get_groups("pin") if liberty.text_of(pin.args[0]) == output)
+    arcs = [arc for arc in pin.get_groups("timing") if liberty.text_of(arc["related_pin"]) == related
+            and liberty.text_of(arc["timing_type"]) == kind and arc.get("when") is None]
     assert len(arcs) == 1
     found = arcs[0].get_group(table)
     values = found.get_array("values")
@@ -56,19 +56,19 @@ def test_committed_delays_are_table_entries(name):
     if not cell.inputs:
         assert "specify" not in text
         return
-    library_cell = verilog.library_cell(verilog.read_library(LIBRARY), name)
+    library_cell = verilog.library_cell(liberty.read_library(LIBRARY), name, LIBRARY)
     paths = check_paths(text, library_cell, name)
     assert {(related, output) for related, output, _ in paths} == {(pin, output) for output in cell.outputs for pin in cell.inputs
-                                                                    if any(verilog.text_of(arc["related_pin"]) == pin
+                                                                    if any(liberty.text_of(arc["related_pin"]) == pin
                                                                            for group in library_cell.get_groups("pin")
-                                                                           if verilog.text_of(group.args[0]) == output
+                                                                           if liberty.text_of(group.args[0]) == output
                                                                            for arc in group.get_groups("timing"))}
 
 
 def test_three_state_delays_in_verilog_order(tmp_path):
     path = tmp_path / "case.lib"
     liberty.write(path, CORNER, [three_state_entry()])
-    library_cell = verilog.library_cell(verilog.read_library(path), "EINV_X4")
+    library_cell = verilog.library_cell(liberty.read_library(path), "EINV_X4", path)
     text = verilog.module(cells.CELLS["EINV_X4"], path.name, library_cell)
     print(text)
     assert "notif1 (ZN, A, EN);" in text
@@ -81,7 +81,7 @@ def test_missing_arc_fails(tmp_path):
     entry["pins"]["ZN"]["timing"] = [arc for arc in entry["pins"]["ZN"]["timing"] if arc["type"] != "three_state_disable"]
     path = tmp_path / "case.lib"
     liberty.write(path, CORNER, [entry])
-    library_cell = verilog.library_cell(verilog.read_library(path), "EINV_X4")
+    library_cell = verilog.library_cell(liberty.read_library(path), "EINV_X4", path)
     with pytest.raises(verilog.VerilogError, match="three_state_disable"):
         verilog.module(cells.CELLS["EINV_X4"], path.name, library_cell)
 
@@ -89,8 +89,9 @@ def test_missing_arc_fails(tmp_path):
 def test_cell_missing_from_library_fails(tmp_path):
     path = tmp_path / "case.lib"
     liberty.write(path, CORNER, [three_state_entry()])
-    with pytest.raises(verilog.VerilogError, match="no cell MUX2_X4"):
-        verilog.library_cell(verilog.read_library(path), "MUX2_X4")
+    print("check: a cell missing from the Liberty names the file")
+    with pytest.raises(verilog.VerilogError, match=re.escape(f"{path} has no cell MUX2_X4")):
+        verilog.library_cell(liberty.read_library(path), "MUX2_X4", path)
 
 
 def test_committed_models_compile():
@@ -110,3 +111,22 @@ def test_small_library_writes_both_models(tmp_path):
     assert done.returncode == 0
     assert sorted(path.name for path in tmp_path.iterdir()) == ["FA_X2.v", "INV_X4.v"]
     assert "(A => CO) = (2.340, 3.340);" in (tmp_path / "FA_X2.v").read_text()
+
+
+@pytest.mark.parametrize("value, good", [("0", True), ("-1e-06", False)])
+def test_delay_at_the_models_point_not_below_zero(tmp_path, value, good):
+    print(f"check: a cell_rise of {value} ns at the models' point {'gives a model' if good else 'fails'}")
+    text = (ROOT / "tests" / "cases" / "verilog" / "two_cells.lib").read_text()
+    row = '"7.31, 7.32, 7.33, 7.34" \\\n            );\n          }\n          rise_transition'
+    assert text.count(row) == 1
+    path = tmp_path / "case.lib"
+    path.write_text(text.replace(row, row.replace("7.34", value)))
+    done = subprocess.run([sys.executable, "-m", "dp12t.verilog", "INV_X4", "--lib", str(path), "--output", str(tmp_path / "out")],
+                          cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT)), capture_output=True, text=True)
+    print(done.stdout, done.stderr, sep="")
+    if good:
+        assert done.returncode == 0 and "(A => Y) = (0.000, 8.340);" in (tmp_path / "out" / "INV_X4.v").read_text()
+    else:
+        assert done.returncode == 1 and not (tmp_path / "out").exists()
+        assert done.stderr == (f"verilog: FAILED: {path}: cell INV_X4: cell_rise of the arc from A is -1e-06 ns at slew 0.33 ns and load 0.048 pF, "
+                               "and a path delay in a specify block cannot be negative\n")

@@ -13,9 +13,24 @@ says = "cell (INV_X4): pin (Y): timing (related_pin A, timing_type combinational
 [[case]]
 name = "verilog_cut_mid_table"
 command = "{python} -m dp12t.verilog FA_X2 INV_X4 --lib tests/cases/verilog/cut.lib --output {output}"
-says = "cut.lib: cannot parse: Error on line 184"
+says = "cut.lib: cannot parse: Error on line 196"
 
 [[case]]
 name = "verilog_row_deleted"
 command = "{python} -m dp12t.verilog FA_X2 INV_X4 --lib tests/cases/verilog/inv_row_deleted.lib --output {output}"
 says = "inv_row_deleted.lib: cell (INV_X4): pin (Y): timing (related_pin A, timing_type combinational): cell_rise (delay_4x4): values are 3 by 4, the indices ask for 4 by 4"
+
+[[case]]
+name = "verilog_negative_delay_at_the_models_point"
+command = "{python} -m dp12t.verilog FA_X2 INV_X4 --lib tests/cases/verilog/inv_negative.lib --output {output}"
+says = "inv_negative.lib: cell INV_X4: cell_rise of the arc from A is -0.206 ns at slew 0.33 ns and load 0.048 pF, and a path delay in a specify block cannot be negative"
+
+[[case]]
+name = "verilog_time_unit_in_ps"
+command = "{python} -m dp12t.verilog FA_X2 INV_X4 --lib tests/cases/verilog/time_unit_ps.lib --output {output}"
+says = "time_unit_ps.lib: time_unit is 1ps, not 1ns"
+
+[[case]]
+name = "verilog_cell_missing_from_the_file"
+command = "{python} -m dp12t.verilog FA_X2 MUX2_X4 --lib tests/cases/verilog/two_cells.lib --output {output}"
+says = "tests/cases/verilog/two_cells.lib has no cell MUX2_X4"
