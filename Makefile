@@ -79,7 +79,7 @@ $(LIBS) &: $(EXTRACTED) $(CELLS:%=build/lef/%.lef) $(CHARACTERISER) signoff/dp12
 	PYTHONPATH=. $(PYTHON) -m dp12t.characterise $(CELLS) --output build/lib
 
 # Verilog models with path delays from the tt Liberty
-$(VERILOG) &: build/lib/dp12t_tt_1p20V_25C.lib dp12t/verilog.py dp12t/logic.py dp12t/cells.py dp12t/template.py
+$(VERILOG) &: build/lib/dp12t_tt_1p20V_25C.lib dp12t/verilog.py dp12t/liberty.py dp12t/logic.py dp12t/cells.py dp12t/template.py
 	PYTHONPATH=. $(PYTHON) -m dp12t.verilog $(CELLS) --lib build/lib/dp12t_tt_1p20V_25C.lib --output build/verilog
 
 models: $(LIBS) $(VERILOG)
@@ -91,7 +91,7 @@ build/rcx/%.spice: build/gds/%.gds cells/%.cdl dp12t/rcx.py dp12t/spice.py dp12t
 rcx: $(RCX)
 
 # the routed block of every row cell, and its GDS with the cells' own layouts
-$(BLOCK).odb $(BLOCK).def $(BLOCK).v &: block/flow.tcl block/checks.tcl block/dp12t_block.v $(LEF) lib/dp12t_tt_1p20V_25C.lib
+$(BLOCK).odb $(BLOCK).def $(BLOCK).v &: block/flow.tcl block/checks.tcl block/dp12t_block.v $(LEF) lib/dp12t_tt_1p20V_25C.lib dp12t/liberty.py $(VENV)/.installed
 	PYTHON=$(PYTHON) openroad -exit -no_init block/flow.tcl
 
 $(BLOCK).gds: $(BLOCK).def block/merge_gds.py dp12t/cells.py $(GDS) $(VENV)/.installed
@@ -138,4 +138,4 @@ test:
 	@cat signoff/pending
 
 clean:
-	rm -rf build/gds build/lef build/tech build/lclayout build/signoff build/extracted build/rcx build/characterise build/lib build/verilog build/block
+	rm -rf build/gds build/lef build/tech build/signoff build/extracted build/rcx build/characterise build/lib build/verilog build/block

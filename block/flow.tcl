@@ -2,7 +2,8 @@
 #
 # Run from the project's root: openroad -exit -no_init block/flow.tcl
 # BLOCK_OUT, BLOCK_LEF and BLOCK_LIB override the output folder, the folder
-# of the cell LEFs and the Liberty file.
+# of the cell LEFs and the Liberty file, and PYTHON the interpreter that
+# checks the Liberty file.
 
 source [file join [file dirname [info script]] checks.tcl]
 
@@ -20,11 +21,24 @@ proc setting {name default} {
 set out [setting BLOCK_OUT build/block]
 set lef_dir [setting BLOCK_LEF build/lef]
 set liberty [setting BLOCK_LIB lib/dp12t_tt_1p20V_25C.lib]
+set python [setting PYTHON build/venv/bin/python]
+set tap TAP
+set fillers {FILL1 FILL2}
 set threads 2
 set start [clock seconds]
 
 # start from an empty output folder
 file delete -force $out/dp12t_block.odb $out/dp12t_block.def $out/dp12t_block.v $out/dp12t_block_drc.rpt
+
+# check the Liberty file before anything reads it
+if {[auto_execok $python] eq ""} {
+  error "block: PYTHON names no interpreter: $python"
+}
+if {![file isfile $liberty]} {
+  error "block: BLOCK_LIB names no file: $liberty"
+}
+step "checking $liberty"
+require_good_liberty $python $liberty
 file mkdir $out
 
 # technology, library and netlist
@@ -40,6 +54,14 @@ read_liberty $liberty
 read_verilog block/dp12t_block.v
 link_design dp12t_block
 
+# Require a Liberty cell for every instance and for the taps and fillers,
+# because link_design only warns of a LEF master without one.
+set masters [list $tap {*}$fillers]
+foreach inst [[loaded_block] getInsts] {
+  lappend masters [[$inst getMaster] getName]
+}
+require_liberty_cells $liberty $masters
+
 # floorplan on the 12-track site
 step "floorplan"
 initialize_floorplan -site dp12t_site -utilization 60 -aspect_ratio 1.0 -core_space {5.04 5.04 2.40 2.40}
@@ -47,7 +69,7 @@ source $lef_dir/dp12t_tracks.tcl
 
 # taps every 17 um and at both row ends
 step "taps"
-tapcell -distance 17 -tapcell_master TAP -endcap_master TAP
+tapcell -distance 17 -tapcell_master $tap -endcap_master $tap
 
 # Metal1 follow-pins on the rails, TopMetal1 straps above the signal layers
 step "power grid"
@@ -84,7 +106,7 @@ require_no_violations $violations $out/dp12t_block_drc.rpt
 
 # fill the gaps
 step "fillers"
-filler_placement {FILL1 FILL2}
+filler_placement $fillers
 check_placement -verbose
 require_placed
 

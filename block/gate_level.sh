@@ -52,11 +52,13 @@ cat "$output/compile.log"
 
 # Simulate under a time limit, because a netlist with a zero-delay loop never
 # lets the simulation time advance.
-echo "gate-level: simulating"
-{ timeout 120 vvp -n "$compiled" 2>&1; echo $? >"$output/status"; } | tee "$log"
+limit=120
+echo "gate-level: simulating, at most $limit s"
+{ timeout "$limit" vvp -n "$compiled" 2>&1; echo $? >"$output/status"; } | tee "$log"
 status=$(cat "$output/status" 2>/dev/null)
 
 # judge by the exit status and the summary
+[ "$status" = 124 ] && fail "the simulation timed out after $limit s"
 [ "$status" = 0 ] || fail "vvp exited with ${status:-no status}"
 if grep -q '^gate-level: \(MISMATCH\|UNKNOWN\|NOT RELEASED\|SLOW\|NO DELAY\|FAILED\)' "$log"; then
     fail "the testbench reported a failure"

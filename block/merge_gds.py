@@ -26,13 +26,30 @@ def layer_map():
     return Path(os.environ["FLOW_HOME"]) / "platforms/ihp-sg13g2/sg13g2.map"
 
 
+def writable(output):
+    if output.is_dir():
+        fail(f"{output} cannot be written, as it is a folder")
+    folder = output.parent
+    while not folder.exists() and folder != folder.parent:
+        folder = folder.parent
+    if not folder.is_dir():
+        fail(f"{output} cannot be written, as {folder} is not a folder")
+
+
 def merge(def_path, lef_dir, gds_dir, output, top):
+    writable(output)
     lefs = [technology_lef(), lef_dir / "dp12t_site.lef"] + [lef_dir / f"{cell}.lef" for cell in CELLS]
     gds = [gds_dir / f"{cell}.gds" for cell in CELLS]
     mapping = layer_map()
     for path in [def_path, mapping] + lefs + gds:
         if not path.is_file():
             fail(f"{path} is missing")
+    try:
+        text = def_path.read_text(errors="replace")
+    except OSError as error:
+        fail(f"{def_path} cannot be read: {error.strerror}")
+    if not text.strip():
+        fail(f"{def_path} is empty")
 
     # read the DEF with the cells' own layouts in place of their LEF abstracts
     options = db.LoadLayoutOptions()
@@ -61,12 +78,18 @@ def merge(def_path, lef_dir, gds_dir, output, top):
             fail(f"{cell} has no shapes from {gds_dir / (cell + '.gds')}")
     missing = sorted(set(CELLS) - used)
     if missing:
-        fail(f"the block places no {', '.join(missing)}")
+        fail(f"{def_path} places no {', '.join(missing)}")
 
-    output.parent.mkdir(parents=True, exist_ok=True)
+    # write under a temporary name and rename
     partial = output.with_suffix(".part.gds")
-    layout.write(str(partial))
-    partial.replace(output)
+    try:
+        output.parent.mkdir(parents=True, exist_ok=True)
+        layout.write(str(partial))
+        partial.replace(output)
+    except (OSError, RuntimeError) as error:
+        if partial.is_file():
+            partial.unlink()
+        fail(f"{output} cannot be written: {str(error).splitlines()[0]}")
     print(f"merge_gds: wrote {output} with {len(used)} cells under {top}")
 
 

@@ -52,7 +52,7 @@ Placement and routing
 
 Place the pins with ``place_pins -hor_layers Metal3 -ver_layers Metal2``. Global and detailed placement and ``check_placement`` run with their defaults. Route signals on Metal2 to Metal5 with ``set_routing_layers -signal Metal2-Metal5``, because the cells use Metal1 inside. This OpenROAD refuses ``detailed_route -bottom_routing_layer``, so set the layers before ``global_route``. The flow routes on a fixed 2 threads. Fill the gaps with ``filler_placement {FILL1 FILL2}`` after routing.
 
-The flow stops with an error if any cell is left unplaced or detailed routing leaves any violation, and names the report of the violations. The merge step, ``block/merge_gds.py``, reads the routed DEF with KLayout, takes each cell from its GDS in ``build/gds`` and writes ``build/block/dp12t_block.gds``. It uses the layer map of OpenROAD-flow-scripts' IHP platform for the routing layers.
+Before OpenROAD reads the Liberty file, the flow runs the project's Liberty reader on it (``python -m dp12t.liberty``, with the interpreter that ``PYTHON`` names), because OpenSTA reads a garbled number such as ``0.20x6138`` without a word. After ``link_design`` it requires a Liberty cell for every instance and for TAP, FILL1 and FILL2, because OpenROAD only warns of a LEF master without one (ORD-2011). The flow stops with an error if any cell is left unplaced or detailed routing leaves any violation, and names the report of the violations. It deletes its old outputs first, so a flow that stops leaves none behind. The merge step, ``block/merge_gds.py``, reads the routed DEF with KLayout, takes each cell from its GDS in ``build/gds`` and writes ``build/block/dp12t_block.gds``. It uses the layer map of OpenROAD-flow-scripts' IHP platform for the routing layers.
 
 The example block
 -----------------

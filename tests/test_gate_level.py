@@ -40,6 +40,26 @@ def copy_models(tmp_path):
     return models
 
 
+def planted_models(tmp_path, case):
+    """A copy of the models with the case's patch applied."""
+    copy = tmp_path / "planted"
+    models = copy / "verilog"
+    models.mkdir(parents=True)
+    for cell in CELLS:
+        shutil.copy(ROOT / "verilog" / f"{cell}.v", models)
+    patch = FAULTS / f"gate_level_{case}.patch"
+    subprocess.run(["patch", "-p1", "--quiet", "-d", str(copy), "-i", str(patch)], check=True)
+    return models
+
+
+def delays(cell, arc):
+    """The path delays of one arc of a committed model."""
+    text = (ROOT / "verilog" / f"{cell}.v").read_text()
+    match = re.search(rf"\({re.escape(arc)}\) = \(([^)]*)\);", text)
+    assert match, f"verilog/{cell}.v has no arc {arc}"
+    return [float(value) for value in match.group(1).split(",")]
+
+
 def assert_failed(code, lines, prefix):
     assert code != 0
     assert any(line.startswith(prefix) for line in lines), f"no line starts with {prefix!r}"
@@ -104,6 +124,64 @@ def test_slower_models_break_the_bound(tmp_path):
     path.write_text(DELAY.sub(") = (1.000, 1.000);", path.read_text()))
     code, lines = run(tmp_path, "--models", models)
     assert_failed(code, lines, "gate-level: SLOW")
+
+
+@pytest.mark.parametrize("case", ["inv_x4_slow_rise", "inv_x4_slow_fall"])
+def test_slow_rise_or_fall_alone_breaks_the_bound(tmp_path, case):
+    print(f"check: {case}, INV_X4 at 1 ns one way and its own delay the other, fails SLOW")
+    code, lines = run(tmp_path, "--models", planted_models(tmp_path, case))
+    assert_failed(code, lines, "gate-level: SLOW")
+    assert not any(line.startswith(("gate-level: MISMATCH", "gate-level: UNKNOWN")) for line in lines)
+
+
+def test_enable_delay_just_past_the_bound(tmp_path):
+    # The testbench's slowest path takes the larger of rise and fall at every arc. An EINV_X4
+    # enable slower than that path makes the one arc from oe_y or oe_a to the bus the slowest
+    # path, so the longest settle equals the enable delay.
+    testbench = (ROOT / "block" / "dp12t_block_tb.v").read_text()
+    bound = float(re.search(r"localparam real BOUND_NS = ([0-9.]+);", testbench).group(1))
+    arcs = [("FA_X2", "A => CO"), ("FA_X2", "CI => CO")] + [("FAI_X2", "CI => CON")] * 6 + [("FAI_X2", "CI => SN")]
+    carry = max(max(delays(*arc)) for arc in arcs[:2]) + sum(max(delays(*arc)) for arc in arcs[2:])
+    ends = [("INV_X4", "A => Y"), ("MUX2_X4", "D0 => X"), ("EINV_X4", "A => ZN")]
+    slowest = carry + sum(max(delays(*arc)) for arc in ends)
+    step = 0.001
+    under, over = round(bound - step, 3), round(bound + step, 3)
+    print(f"check: bound {bound:.3f} ns, slowest path of the models {slowest:.3f} ns, "
+          f"enable delay {under:.3f} ns passes and {over:.3f} ns fails SLOW")
+    assert slowest < under, "the enable path would not be the slowest"
+    for delay, passes in [(under, True), (over, False)]:
+        folder = tmp_path / f"enable_{delay:.3f}"
+        folder.mkdir()
+        models = copy_models(folder)
+        path = models / "EINV_X4.v"
+        enable = delays("EINV_X4", "EN => ZN")
+        assert len(enable) == 6, "EINV_X4 EN => ZN needs the six delays 0-1, 1-0, 0-z, z-1, 1-z and z-0"
+        enable[3] = enable[5] = delay
+        text = re.sub(r"\(EN => ZN\) = \([^)]*\);", f"(EN => ZN) = ({', '.join(f'{value:.3f}' for value in enable)});",
+                      path.read_text())
+        path.write_text(text)
+        code, lines = run(folder, "--models", models)
+        settle = f"gate-level: longest settle {delay:.3f} ns, bound {bound:.3f} ns"
+        assert any(line.startswith(settle) for line in lines)
+        if passes:
+            assert code == 0
+        else:
+            assert_failed(code, lines, "gate-level: SLOW")
+
+
+def test_time_out_is_named(tmp_path):
+    print("check: a simulation killed by its time limit says it timed out")
+    limit = re.search(r"^limit=(\d+)$", RUNNER.read_text(), flags=re.M).group(1)
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    (tools / "vvp").write_text("#!/bin/sh\nexec sleep 60\n")
+    # stand in a timeout that allows 1 s, so that the test need not wait the runner's limit
+    (tools / "timeout").write_text(f"#!/bin/sh\nshift\nexec {shutil.which('timeout')} 1 \"$@\"\n")
+    for tool in ["vvp", "timeout"]:
+        (tools / tool).chmod(0o755)
+    environment = dict(os.environ, PATH=f"{tools}{os.pathsep}{os.environ['PATH']}")
+    code, lines = run(tmp_path, environment=environment)
+    assert_failed(code, lines, f"gate-level: FAILED: the simulation timed out after {limit} s")
 
 
 def test_models_without_delays_fail(tmp_path):
