@@ -99,21 +99,35 @@ def strengths(netlist, cell, node):
 
 
 def read(cell, pattern):
-    path = pattern.format(cell=cell)
+    """The netlist of cell, whose .SUBCKT line must hold exactly the pins of the cell table and the rails."""
     try:
-        return switches.read(path, cell)
+        path = pattern.format(cell=cell.name)
+    except (KeyError, IndexError, ValueError) as error:
+        raise DriveError(f"--schematic {pattern}: takes {{cell}} and no other field ({error!r})") from None
+    try:
+        netlist = switches.read(path, cell.name)
     except switches.NetlistError as error:
         raise DriveError(str(error)) from None
+    pins = [(pin, "input") for pin in cell.inputs] + [(pin, "output") for pin in cell.outputs]
+    pins += [(rail, "supply") for rail in SUPPLIES]
+    for pin, kind in pins:
+        if pin not in netlist.ports:
+            raise DriveError(f"{path}: .SUBCKT {cell.name} lacks {kind} {pin}")
+    known = {pin for pin, _ in pins}
+    unknown = [port for port in netlist.ports if port not in known]
+    if unknown:
+        raise DriveError(f"{path}: .SUBCKT {cell.name} has port {unknown[0]}, which the cell table does not know")
+    return netlist
 
 
 def check(cell, pattern, report=print):
     """Compare each output's weakest pull-down and pull-up with the cell's drive; return the faults."""
-    netlist = read(cell.name, pattern)
+    netlist = read(cell, pattern)
     faults = []
     if cell.stages_of:
         # the outputs are the inner stages of another cell, so they must match those
         other = table.CELLS[cell.stages_of]
-        reference = read(other.name, pattern)
+        reference = read(other, pattern)
         for output in cell.outputs:
             inner = output
             have, want = strengths(netlist, cell, output), strengths(reference, other, inner)

@@ -10,15 +10,20 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from dp12t import switches, template
-from dp12t.spice import Groups, logical_lines, number, split_card
+from dp12t.spice import Groups, element_value, logical_lines, number, split_card, transistor_sizes
 
 KIT = "ihp-sg13g2"
 CELLS = ["FA_X2", "FAI_X2", "MUX2_X4", "EINV_X4", "INV_X4"]
 MOS = re.compile(r"sg13_(lv|hv)_(nmos|pmos)$")
 SIZES = ("w", "l", "ad", "as", "pd", "ps")
+PARAMETERS = (*SIZES, "pre_layout")
 PIECE = re.compile(r"(.+)\.([nt]\d+)$")
 RAILS = {"pmos": "VDD", "nmos": "VSS"}
 LOG_FAILURES = re.compile(r"(?i)\berror\b|couldn't|cannot open|unexpected|no such file|nothing here to extract")
+MAGIC_SECONDS = 600
+
+# Leave out capacitors under 1 aF. Magic writes them as 0, which the reader refuses, and signoff drops them too.
+THRESHOLD = "ext2spice cthresh 0.001"
 
 # Magic's resistance settings as signoff's rc extraction gives them, so that every net gets its network.
 RESISTANCE = """extract all
@@ -28,14 +33,14 @@ extresist all
 ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
-ext2spice cthresh 0
-ext2spice extresist on"""
+ext2spice extresist on
+""" + THRESHOLD
 
 CAPACITANCE = """extract all
 ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
-ext2spice cthresh 0"""
+""" + THRESHOLD
 
 # written and Magic's capacitance totals may differ by the rounding of the written values
 CAPACITANCE_TOLERANCE = 1e-6
@@ -94,8 +99,13 @@ def run_magic(gds, cell, commands, folder):
     folder.mkdir(parents=True)
     output = folder / "extracted.spice"
     (folder / "extract.tcl").write_text(script(gds.resolve(), cell, commands, output.name))
-    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), "extract.tcl"],
-                          cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    try:
+        done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), "extract.tcl"], cwd=folder,
+                              capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=MAGIC_SECONDS)
+    except subprocess.TimeoutExpired:
+        raise RcxError(f"{cell}: Magic ran longer than {MAGIC_SECONDS} s in {folder}") from None
+    except OSError as error:
+        raise RcxError(f"{cell}: cannot run Magic: {error}") from None
     log = done.stdout + done.stderr
     (folder / "extract.log").write_text(log)
     bad = [line.strip() for line in log.splitlines() if LOG_FAILURES.search(line)]
@@ -116,38 +126,88 @@ def read(path, cell):
         raise RcxError(f"{cell}: cannot read {path}: {error}") from None
     # drop Magic's inline notes, such as '$ **FLOATING'
     text = "\n".join(line.split("$")[0] for line in text.splitlines())
-    found, inside = None, False
-    for count, line in logical_lines(text):
+    try:
+        cards = logical_lines(text)
+    except ValueError as error:
+        raise RcxError(f"{cell}: {path}: {error}") from None
+    found, current, names = None, None, set()
+    for count, line in cards:
+        where = f"{cell}: {path}:{count}"
         try:
             words, parameters = split_card(line)
         except ValueError as error:
-            raise RcxError(f"{cell}: {path}:{count}: {error}") from None
+            raise RcxError(f"{where}: {error}") from None
+        if not words:
+            raise RcxError(f"{where}: {line[:60]!r} has no element name")
         head = words[0].lower()
+
+        # subcircuit bounds
         if head == ".subckt":
-            inside = words[1] == cell
-            if inside:
+            if current is not None:
+                raise RcxError(f"{where}: .subckt inside .subckt {current}")
+            if len(words) < 2:
+                raise RcxError(f"{where}: .subckt without a name")
+            if parameters:
+                raise RcxError(f"{where}: .subckt {words[1]} has parameter {next(iter(parameters))}, "
+                               "which the reader does not take")
+            current, names = words[1], set()
+            if current == cell:
+                if found is not None:
+                    raise RcxError(f"{where}: a second .subckt {cell}")
+                twice = sorted({port for port in words[2:] if words[2:].count(port) > 1})
+                if twice:
+                    raise RcxError(f"{where}: .subckt {cell} names port {twice[0]} twice")
                 found = Extraction(words[2:])
-        elif head == ".ends":
-            inside = False
-        elif not inside:
             continue
-        elif head[0] == "x":
-            if len(words) != 6 or not MOS.match(words[5]) or set(SIZES) - set(parameters):
-                raise RcxError(f"{cell}: {path}:{count}: {words[0]} is no kit transistor with {', '.join(SIZES)}")
-            device = Device(words[0], words[1:5], words[5], parameters)
+        if head == ".ends":
+            if current is None:
+                raise RcxError(f"{where}: .ends without .subckt")
+            if len(words) > 1 and words[1] != current:
+                raise RcxError(f"{where}: .ends {words[1]} closes .subckt {current}")
+            current = None
+            continue
+        if head == ".end":
+            break
+        if current is None:
+            raise RcxError(f"{where}: {line[:60]!r} outside a .subckt")
+        if current != cell:
+            continue
+
+        # cards of the wanted cell
+        if head in names:
+            raise RcxError(f"{where}: {words[0]} is named twice in .subckt {cell}")
+        names.add(head)
+        if head[0] == "x":
+            if len(words) != 6 or not MOS.match(words[5]):
+                raise RcxError(f"{where}: {words[0]} is no kit transistor with drain, gate, source, body and model")
+            unknown = sorted(set(parameters) - set(PARAMETERS))
+            if unknown:
+                raise RcxError(f"{where}: {words[0]}: unknown parameter {unknown[0]}")
+            missing = [key for key in SIZES if key not in parameters]
+            if missing:
+                raise RcxError(f"{where}: {words[0]}: no {missing[0].upper()}")
             try:
-                device.sizes
+                transistor_sizes(parameters)
             except ValueError as error:
-                raise RcxError(f"{cell}: {path}:{count}: {words[0]}: {error}") from None
-            found.devices.append(device)
-        elif head[0] in "rc" and len(words) == 4 and not parameters:
+                raise RcxError(f"{where}: {words[0]}: {error}") from None
+            if parameters.get("pre_layout", "0") != "0":
+                raise RcxError(f"{where}: {words[0]}: pre_layout={parameters['pre_layout']} in an extracted netlist")
+            found.devices.append(Device(words[0], words[1:5], words[5], parameters))
+        elif head[0] in "rc":
+            kind = "resistor" if head[0] == "r" else "capacitor"
+            if parameters:
+                raise RcxError(f"{where}: {kind} {words[0]}: unknown parameter {next(iter(parameters))}")
+            if len(words) != 4:
+                raise RcxError(f"{where}: {kind} {words[0]} needs two nodes and a value")
             try:
-                value = number(words[3])
+                value = element_value(words[3])
             except ValueError as error:
-                raise RcxError(f"{cell}: {path}:{count}: {words[0]}: {error}") from None
-            (found.resistors if head[0] == "r" else found.capacitors).append((words[1], words[2], value))
+                raise RcxError(f"{where}: {kind} {words[0]}: {error}") from None
+            (found.resistors if kind == "resistor" else found.capacitors).append((words[1], words[2], value))
         else:
-            raise RcxError(f"{cell}: {path}:{count}: cannot read {line[:60]!r}")
+            raise RcxError(f"{where}: cannot read {line[:60]!r}")
+    if current is not None:
+        raise RcxError(f"{cell}: {path}: .subckt {current} has no .ends")
     if found is None or not found.devices:
         raise RcxError(f"{cell}: {path} has no .subckt {cell} with devices")
     return found
@@ -178,16 +238,24 @@ def main_nodes(resistance, tied):
     """{net: the node that carries its capacitance}, each to be named after its net.
 
     A port's main node is the one that Magic gives the plain name. An inner net has none, so its
-    capacitance goes on the piece that most of its resistors meet, then most device terminals."""
+    capacitance goes on the piece that most of its resistors meet, then most device terminals.
+    Pieces equal in both go by name, the first in sort order, so the netlist's order never decides."""
+    if not resistance.devices:
+        raise RcxError("the resistance run has no devices")
     meeting, terminals = Counter(), Counter()
     for device in resistance.devices:
         terminals.update(device.nodes[:3])
     for one, other, _ in resistance.resistors:
+        if plain(one) != plain(other):
+            raise RcxError(f"a resistor joins {one} and {other}, which are pieces of two nets")
         meeting.update((one, other))
     pieces = {}
     for node in terminals.keys() | meeting.keys():
         if plain(node) not in tied:
             pieces.setdefault(plain(node), []).append(node)
+    lost = [port for port in resistance.ports if port in pieces and port not in pieces[port]]
+    if lost:
+        raise RcxError(f"port {lost[0]} lies in pieces of the resistance run, none of them named {lost[0]}")
     return {net: net if net in nodes else min(nodes, key=lambda node: (-meeting[node], -terminals[node], node))
             for net, nodes in pieces.items()}
 
@@ -276,14 +344,19 @@ def check(written, capacitance):
         raise RcxError(f"{total * 1e15:.4f} fF of capacitance against {wanted * 1e15:.4f} fF in the capacitance run")
 
 
-def extract(cell, gds, schematic, output, runs):
-    """Write output, the rc netlist of cell, with runs/capacitance and runs/resistance as Magic's folders."""
+def ports_of(cell, gds, schematic):
+    """The schematic's ports of cell, once its GDS is there too."""
     if not gds.is_file():
         raise RcxError(f"{cell}: no GDS at {gds}")
     try:
-        ports = switches.read(schematic, cell).ports
+        return switches.read(schematic, cell).ports
     except switches.NetlistError as error:
         raise RcxError(f"{cell}: {error}") from None
+
+
+def extract(cell, gds, schematic, output, runs):
+    """Write output, the rc netlist of cell, with runs/capacitance and runs/resistance as Magic's folders."""
+    ports = ports_of(cell, gds, schematic)
     capacitance = read(run_magic(gds, cell, CAPACITANCE, runs / "capacitance"), cell)
     resistance = read(run_magic(gds, cell, RESISTANCE, runs / "resistance"), cell)
     for name, found in (("capacitance", capacitance), ("resistance", resistance)):
@@ -298,14 +371,44 @@ def extract(cell, gds, schematic, output, runs):
 
     # check what is written, then put it in place
     draft = Path(template.replaced(output))
-    draft.write_text(text)
     try:
+        draft.write_text(text)
         check(read(draft, cell), capacitance)
+        os.replace(draft, output)
     except RcxError as error:
-        draft.unlink()
         raise RcxError(f"{cell}: {error}") from None
-    os.replace(draft, output)
+    except OSError as error:
+        raise RcxError(f"{cell}: cannot write {output}: {error.strerror}") from None
+    finally:
+        draft.unlink(missing_ok=True)
     return read(output, cell)
+
+
+def prepare(options):
+    """[(cell, GDS, schematic, output)], once Magic, the kit and every input are there and the output folder is made."""
+    if not shutil.which("magic"):
+        raise RcxError("magic is not on PATH")
+    magicrc()
+    folder = Path(options.output)
+    if folder.exists() and not folder.is_dir():
+        raise RcxError(f"--output {folder} is a file, not a folder")
+    jobs = []
+    for cell in options.cells:
+        try:
+            gds, schematic = (Path(pattern.format(cell=cell)) for pattern in (options.gds, options.schematic))
+        except (KeyError, IndexError, ValueError) as error:
+            raise RcxError(f"--gds {options.gds} and --schematic {options.schematic} take {{cell}} "
+                           f"and no other field ({error!r})") from None
+        ports_of(cell, gds, schematic)
+        output = folder / f"{cell}.spice"
+        if output.is_dir():
+            raise RcxError(f"{output} is a folder, where the netlist of {cell} goes")
+        jobs.append((cell, gds, schematic, output))
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise RcxError(f"cannot make --output {folder}: {error.strerror}") from None
+    return jobs
 
 
 def main(argv=None):
@@ -315,14 +418,16 @@ def main(argv=None):
     parser.add_argument("--schematic", default="cells/{cell}.cdl")
     parser.add_argument("--output", default="build/rcx")
     options = parser.parse_args(argv)
-    folder = Path(options.output)
-    folder.mkdir(parents=True, exist_ok=True)
-    for cell in options.cells:
-        output = folder / f"{cell}.spice"
+    try:
+        jobs = prepare(options)
+    except RcxError as error:
+        print(f"rcx: FAILED: {error}", file=sys.stderr)
+        return 1
+    for cell, gds, schematic, output in jobs:
         output.unlink(missing_ok=True)
         print(f"rcx: {cell}", flush=True)
         try:
-            found = extract(cell, Path(options.gds.format(cell=cell)), Path(options.schematic.format(cell=cell)), output, folder / cell)
+            found = extract(cell, gds, schematic, output, output.parent / cell)
         except RcxError as error:
             print(f"rcx: FAILED: {error}", file=sys.stderr)
             return 1

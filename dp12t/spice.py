@@ -1,4 +1,5 @@
 # SPICE netlist pieces shared by the readers
+import math
 import re
 
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -22,7 +23,18 @@ def number(word):
     match = NUMBER.fullmatch(word.strip().lower())
     if not match:
         raise ValueError(f"{word!r} is no number")
-    return float(match[1]) * SCALES.get(match[2] or "", 1.0)
+    value = float(match[1]) * SCALES.get(match[2] or "", 1.0)
+    if not math.isfinite(value):
+        raise ValueError(f"{word!r} is no finite number")
+    return value
+
+
+def element_value(word):
+    """Return the value of a resistor or capacitor, or raise ValueError unless it is above zero."""
+    value = number(word)
+    if value <= 0:
+        raise ValueError(f"{word} is not above zero")
+    return value
 
 
 def split_card(line):

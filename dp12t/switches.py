@@ -2,7 +2,7 @@
 import re
 from dataclasses import dataclass, field
 
-from dp12t.spice import OPEN_OHMS, Groups, logical_lines, number, split_card, transistor_sizes
+from dp12t.spice import OPEN_OHMS, Groups, element_value, logical_lines, split_card, transistor_sizes
 
 MOS = re.compile(r"sg13_(?:lv|hv)_(nmos|pmos)$", re.I)
 
@@ -36,6 +36,8 @@ def element(netlist, wires, where, line):
         words, parameters = split_card(line)
     except ValueError as error:
         raise NetlistError(f"{where}: cannot read {line[:60]!r}: {error}") from None
+    if not words:
+        raise NetlistError(f"{where}: {line[:60]!r} has no element name")
     head = words[0].lower()
     if head[0] in "xm":
         model = words[-1]
@@ -51,20 +53,32 @@ def element(netlist, wires, where, line):
         netlist.transistors.append(Transistor(words[0], kind, words[1], words[2], words[3], sizes["w"] * sizes["m"], sizes["l"]))
     elif parameters:
         raise NetlistError(f"{where}: {words[0]}: unknown parameter {next(iter(parameters))}")
-    elif head[0] == "r":
+    elif head[0] in "rc":
+        kind = "resistor" if head[0] == "r" else "capacitor"
         if len(words) != 4:
-            raise NetlistError(f"{where}: resistor {words[0]} needs two nodes and a value")
+            raise NetlistError(f"{where}: {kind} {words[0]} needs two nodes and a value")
         try:
-            ohms = number(words[3])
+            value = element_value(words[3])
         except ValueError as error:
-            raise NetlistError(f"{where}: resistor {words[0]}: {error}") from None
-        if ohms < OPEN_OHMS:
+            raise NetlistError(f"{where}: {kind} {words[0]}: {error}") from None
+        if kind == "resistor" and value < OPEN_OHMS:
             wires.append((words[1], words[2]))
-    elif head[0] in "cd":
-        if len(words) < 3:
-            raise NetlistError(f"{where}: {words[0]} needs two nodes")
+    elif head[0] == "d":
+        if len(words) != 4:
+            raise NetlistError(f"{where}: diode {words[0]} needs two nodes and a model")
     else:
         raise NetlistError(f"{where}: cannot read {line[:60]!r}")
+
+
+def check_ports(words, where):
+    """Refuse a parameter or a repeated port on a .subckt line."""
+    seen = set()
+    for port in words[2:]:
+        if "=" in port:
+            raise NetlistError(f"{where}: .subckt {words[1]} has parameter {port}, which the reader does not take")
+        if port in seen:
+            raise NetlistError(f"{where}: .subckt {words[1]} names port {port} twice")
+        seen.add(port)
 
 
 def read(path, cell):
@@ -93,11 +107,14 @@ def read(path, cell):
             if current == cell:
                 if netlist is not None:
                     raise NetlistError(f"{where}: a second .subckt {cell}")
+                check_ports(words, where)
                 netlist = Netlist(cell, words[2:])
             continue
         if head == ".ends":
             if current is None:
                 raise NetlistError(f"{where}: .ends without .subckt")
+            if len(words) > 1 and words[1] != current:
+                raise NetlistError(f"{where}: .ends {words[1]} closes .subckt {current}")
             current = None
             continue
         if head == ".end":

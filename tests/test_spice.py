@@ -1,4 +1,6 @@
 # Transistor card parameters shared by the proof and the switch-level reader
+import re
+
 import pytest
 
 from dp12t import spice
@@ -60,3 +62,24 @@ def test_parameter_without_name_fails():
     print("check: a card that starts with =3 stops the reader")
     with pytest.raises(ValueError, match="has no parameter name"):
         spice.split_card("=3 W=1u")
+
+
+@pytest.mark.parametrize("word, value", [("1e-21", 1e-21), ("0.05957f", 0.05957e-15), ("15.2459", 15.2459), ("1meg", 1e6)])
+def test_element_value_above_zero(word, value):
+    print(f"check: {word} is taken as {value:g}")
+    assert spice.element_value(word) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("word, message", [("0", "0 is not above zero"), ("-1e-21", "-1e-21 is not above zero"),
+                                           ("-0.05957f", "-0.05957f is not above zero"), ("0f", "0f is not above zero"),
+                                           ("1e999", "'1e999' is no finite number"), ("1.5.2", "'1.5.2' is no number")])
+def test_element_value_refused(word, message):
+    print(f"check: a resistor or capacitor of {word} stops the reader with '{message}'")
+    with pytest.raises(ValueError, match=re.escape(message)):
+        spice.element_value(word)
+
+
+def test_overflowing_size_fails():
+    print("check: W=1e999u overflows and is refused")
+    with pytest.raises(ValueError, match="is not a number with a unit"):
+        sizes("W=1e999u L=0.13u")
