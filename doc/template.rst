@@ -72,7 +72,7 @@ The pSD patch of the substrate tie is 0.18 um around its Activ, the kit's pSD.c1
 Generators
 ----------
 
-``layout/generate.py CELL`` builds ``build/gds/CELL.gds`` from the generator source ``layout/CELL.py``. A source sets ``GENERATOR`` to ``lclayout`` or ``klayout.db``.
+``layout/generate.py CELL`` builds ``build/gds/CELL.gds`` from the generator source ``layout/CELL.py``, or from another source given with ``--source FILE`` while a cell is drawn. A source sets ``GENERATOR`` to ``lclayout`` or ``klayout.db``, and the step stops before it writes anything if the source, the output path or the hash seed is wrong. lclayout's work files go to ``lclayout/CELL`` beside the output.
 
 For lclayout, the source holds the layout netlist, the committed placement and the pin bars. The layout netlist names its devices ``nmos`` and ``pmos``, because lclayout takes every model that does not start with ``n`` for PMOS and would read the kit's ``sg13_lv_nmos`` as PMOS. lclayout runs with the committed placement, ``PYTHONHASHSEED=0`` and 50 router iterations, and the step fails if lclayout does not finish. The finishing step in ``dp12t/finish.py`` then keeps lclayout's Activ, GatPoly, Cont and Metal1, widens the cell to whole sites with the devices centred, and draws the outline, the NWell and pSD bands, the rails and a pin bar for every signal pin. A pin bar that misses its net, comes within 0.18 um of another net or 0.22 um of a rail, or reaches a cell side stops the build.
 

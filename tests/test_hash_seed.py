@@ -22,6 +22,13 @@ def build(name, output, seed=None):
     return output
 
 
+@pytest.mark.parametrize("name", LCLAYOUT_CELLS)
+def test_top_of_seed_range_builds(tmp_path, name):
+    print(f"check: {name} builds under hash seed 4294967295, the top of PYTHONHASHSEED's range")
+    output = build(name, tmp_path / "top" / f"{name}.gds", seed=2**32 - 1)
+    assert output.is_file()
+
+
 def xor_area(first, second):
     layouts = []
     for path in (first, second):
@@ -46,7 +53,7 @@ def test_rebuild_with_pinned_seed_is_identical(tmp_path, name):
 
 # Listed miss: lclayout's router still follows set order with a committed
 # placement, so only the pinned seed makes the build repeatable.
-@pytest.mark.xfail(reason="listed miss: lclayout routes differently under hash seed 2 than under 1", strict=False)
+@pytest.mark.xfail(reason="listed miss: lclayout routes differently under hash seed 2 than under 1", strict=True)
 @pytest.mark.parametrize("name", LCLAYOUT_CELLS)
 def test_same_layout_under_two_seeds(tmp_path, name):
     first = build(name, tmp_path / "seed1" / f"{name}.gds", seed=1)

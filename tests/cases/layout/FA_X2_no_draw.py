@@ -1,0 +1,3 @@
+# FA_X2 source without its drawing
+GENERATOR = "klayout.db"
+WIDTH_SITES = 20

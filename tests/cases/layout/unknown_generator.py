@@ -1,0 +1,2 @@
+# Source naming a generator that generate.py does not run
+GENERATOR = "magic"
