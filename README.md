@@ -11,7 +11,7 @@ make        # Python packages into build/venv, the lclayout technology file, eve
 make test   # make, the unit tests, proofs, drive check, routed block and gate-level test, then signoff run signoff/dp12t.toml, then signoff/pending
 ```
 
-`.ci/run` installs the system packages the build uses (make, patch, Python 3.13 with venv) and calls `make test` with an empty HOME.
+`.ci/run` installs the system packages the build uses (make, patch, Python 3.13 with venv) and calls `make test` with an empty HOME. `make test` runs its steps in turn and prints each one's wall time against its budget, in lines that begin `step:` (set-up, layouts and views, extraction and characterisation, routed block, unit, proof, drive and gate-level tests, and `signoff run`), and lists them again at the end.
 
 ## Required tools
 
@@ -36,7 +36,7 @@ The Python packages are pinned in `requirements.txt`. lclayout 0.0.18 runs with 
 
 The plan extracts every logic cell with wire resistance (`parasitics = "rc"`), but `signoff extract` refuses the resistance extraction of every dp12t logic cell. dp12t's cells are tapless, so the NWell under the PMOS devices touches nothing inside a cell. signoff's capacitance-only path names that well VDD, as the row's TAP will tie it, while its resistance path leaves the well as a net of its own and stops with "Magic changed the circuit: ... port VDD lacks 14 sg13_lv_pmos body". The configuration therefore keeps every cell capacitance-only, the kit's cells in the benches included, and the row `tool:pex:rc` in `signoff/pending` holds the item open.
 
-`python -m dp12t.rcx CELL` (`make rcx`) stands in. It runs Magic's resistance extraction on the cell's GDS itself, ties the NWell to VDD and the substrate to VSS, takes the capacitors from Magic's capacitance-only run of the same cell, and writes `build/rcx/CELL.spice`. It fails if the devices, their sizes and connections or the total capacitance differ from the capacitance-only run. `tests/test_rc_against_liberty.py` simulates one table point of two arcs on both netlists and requires the committed tt Liberty, which comes from the capacitance-only netlists, to lie within the `arcs` check's bound (5 % or 2 ps) of the rc netlist too. At commit da8411d it printed:
+`python -m dp12t.rcx CELL` (`make rcx`) stands in. It runs Magic's resistance extraction on the cell's GDS itself, ties the NWell to VDD and the substrate to VSS, takes the capacitors from Magic's capacitance-only run of the same cell, and writes `build/rcx/CELL.spice`. It fails if the devices, their sizes and connections or the total capacitance differ from the capacitance-only run. Magic writes a coupling capacitor under 1 aF as 0, so both runs leave such capacitors out (`ext2spice cthresh 0.001`), and the reader refuses any resistor or capacitor that is not above zero. `tests/test_rc_against_liberty.py` simulates one table point of two arcs on both netlists and requires the committed tt Liberty, which comes from the capacitance-only netlists, to lie within the `arcs` check's bound (5 % or 2 ps) of the rc netlist too. At commit da8411d it printed:
 
 | Arc at tt, 96.6 ps input | Load | Liberty (c) | ngspice on c | ngspice on rc |
 |---|---|---|---|---|
@@ -51,7 +51,7 @@ The characterisation of all eight cells at tt and ss on 2 workers took 960 s of 
 
 ### Tables
 
-An arc whose output depends on a side input gets one table for each side state with its `when`, and its unconditioned table holds the greatest delay and slew of those states at each point. Leakage is given for every input state, and pin capacitance for rising and falling inputs. EINV_X4's ZN capacitance is measured with the driver off. Its disable time runs from EN's 50 % point until the driver's current has fallen to 10 % of its starting value, with ZN held 10 % off its rail through 1 ohm, because signoff does not simulate disable arcs.
+An arc whose output depends on a side input gets one table for each side state with its `when`, and its unconditioned table holds the greatest delay and slew of those states at each point. Leakage is given for every input state, and pin capacitance for rising and falling inputs. EINV_X4's ZN capacitance is measured with the driver off. Its EN to ZN fall delay is negative at the slowest input slew and the lightest loads (-0.174 ns at tt in the committed Liberty), because ZN starts to fall before a 2.5 ns EN ramp reaches 50 %. Its disable time runs from EN's 50 % point until the driver's current has fallen to 10 % of its starting value, with ZN held 10 % off its rail through 1 ohm, because signoff does not simulate disable arcs.
 
 Each `rise_power` and `fall_power` table holds half of the energy that VDD delivers over one rise and one fall of the output at that point, less C V^2 of the load, so both tables of an arc are equal. The supply charge of a single edge includes gate charge that the other edge returns to VDD. Booked on its own edge, as in the tt Liberty committed at a29dffe, INV_X4's energy at its first table point (18.6 ps, 4 fF) was 13.33 fJ on the rise and -3.98 fJ on the fall. The kit's cells split their energy about evenly between the edges, so the even split keeps dp12t's figures comparable with theirs, and the rise-plus-fall total is unchanged. Toggles that move no output are booked the same way on the input pin. EINV_X4's enable arcs carry the energy of the enabling edge only, because the disabling edge is not characterised.
 
@@ -59,7 +59,7 @@ Leakage in each input state is the power drawn from VDD plus the power drawn fro
 
 FAI_X2's SN stage switches only after CON, so SN's delay depends on the load on CON as well as on its own. SN's tables are taken with CON at 15 fF, one FAI_X2 CI (10.0 fF at tt) and 5 fF of wire (about 29 um at the 0.173 fF/um that OpenROAD's IHP platform sets for signal wires), and CON's `max_capacitance` is the same 15 fF, so OpenSTA flags any heavier use of CON. Taken with CON at the table's top load of 0.6 pF, every sum path would carry more than 2 ns of CI to CON. CON's own tables are taken with CON swept as usual. `tests/test_fai_sum_load.py` compares SN's tables with a second simulation at two table points, and one sum delay of a simulated three-bit ripple with OpenSTA's figure on the same netlist.
 
-The characteriser prints the ngspice time of each cell and corner and its total scaled to 2 cores. `dp12t.verilog` then writes `verilog/CELL.v` with a `specify` block whose delays are the tt Liberty's entries at one table point, named in each file's header. TAP, FILL1 and FILL2 are area-only cells in the Liberty, and the bench `benches/no_logic.sp` holds the current each draws between the rails to 1 nA in place of the logic and arcs checks. The carry benches `benches/fa_carry.sp`, `fai_carry.sp` and `carry_chain.sp` hold the adders' carry rows at tt and ss, and `doc/carry.rst` gives their figures.
+The characteriser prints the ngspice time of each cell and corner and its total scaled to 2 cores. It writes each Liberty file under a temporary name and keeps it only if the project's Liberty reader accepts it. `python -m dp12t.liberty FILE` runs that reader on its own. It refuses any group or attribute that the writer does not write, units and thresholds other than the writer's, a number that is garbled or not finite, a negative slew, capacitance, area, leakage or index, and a delay earlier than the start of its input ramp. `dp12t.verilog` then writes `verilog/CELL.v` with a `specify` block whose delays are the tt Liberty's entries at one table point, named in each file's header. TAP, FILL1 and FILL2 are area-only cells in the Liberty, and the bench `benches/no_logic.sp` holds the current each draws between the rails to 1 nA in place of the logic and arcs checks. The carry benches `benches/fa_carry.sp`, `fai_carry.sp` and `carry_chain.sp` hold the adders' carry rows at tt and ss, and `doc/carry.rst` gives their figures.
 
 ## Checks of the project's own
 
@@ -69,7 +69,7 @@ The characteriser prints the ngspice time of each cell and corner and its total 
 |---|---|
 | `arcs` compares each table with ngspice but passed an unconditioned table that held the fastest side state | `test_unconditioned_arc_is_the_slowest_state` on the characteriser's merge, and `test_committed_unconditioned_tables_are_the_slowest_state` on both committed Liberty files, which require each unconditioned table to be the greatest of its side states at every point |
 | `arcs` allows a factor of 1.35 on pin capacitance, so rise and fall capacitance exchanged pass it | `test_einv_x4_en_capacitance_against_second_simulation` compares EINV_X4 EN's rise and fall capacitance at tt with a deck written apart from the characteriser, within 3 %, where the two edges differ by 8 % |
-| `lvs` passes a cell whose schematic and layout lost the same finger, and no check ties a drive name to its output stage | `python -m dp12t.drive` takes each output's weakest pull-down and pull-up over every input state from the CDL, in units of the kit's `_1` inverter, and requires the drive in the cell table within 5 %. FAI_X2's outputs are compared with FA_X2's inner CON and SN stages, whose strength its name gives |
+| `lvs` passes a cell whose schematic and layout lost the same finger, and no check ties a drive name to its output stage | `python -m dp12t.drive` takes each output's weakest pull-down and pull-up over every input state from the CDL, in units of the kit's `_1` inverter, and requires the drive in the cell table within 5 %. The CDL's `.SUBCKT` line must hold exactly the cell table's pins and the rails. FAI_X2's outputs are compared with FA_X2's inner CON and SN stages, whose strength its name gives |
 | `arcs` compares only the rise-plus-fall energy and leakage within a factor of 1.35, and does not simulate disable arcs | INV_X4's energy and leakage are compared with second simulations within 3 %, and EINV_X4's disable time within 3 % or 2 ps, in `tests/test_characterise_figures.py` |
 | `pex` cannot extract a tapless logic cell with wire resistance (row `tool:pex:rc`) | `dp12t.rcx` extracts the logic cells with wire resistance, and `tests/test_rc_against_liberty.py` holds the tt Liberty within 5 % or 2 ps of the rc netlist at one point of FA_X2 CI to CO and INV_X4 A to Y |
 | `arcs` loads CON with SN's table load, so it cannot judge SN's tables, which are taken with CON at 15 fF (row `dp12t:arcs:FAI_X2/*-SN*`) | `tests/test_fai_sum_load.py` simulates CI to SN with CON at 15 fF at two table points within 3 %, and compares one sum delay of a three-bit ripple with OpenSTA within 5 % or 2 ps |
@@ -79,9 +79,9 @@ Planted bugs for these stand in `tests/faults/`, and the tests apply them to a c
 
 ## Block
 
-`block/dp12t_block.v` is an 8-bit adder built from the library's cells, with a bypass to b and two bus drivers. `make block` places and routes it with OpenROAD (`block/flow.tcl`) and merges the cells' GDS into `build/block/dp12t_block.gds`, and `signoff run` judges that layout in its `routed` check. `doc/block.rst` is the guide to placing and routing with dp12t and gives the block's figures.
+`block/dp12t_block.v` is an 8-bit adder built from the library's cells, with a bypass to b and two bus drivers. `make block` places and routes it with OpenROAD (`block/flow.tcl`), which first runs the Liberty reader on the Liberty file and stops if any instance, TAP or filler has no Liberty cell, and merges the cells' GDS into `build/block/dp12t_block.gds`, and `signoff run` judges that layout in its `routed` check. `doc/block.rst` is the guide to placing and routing with dp12t and gives the block's figures.
 
-`make gate-level` runs `block/gate_level.sh` on the source netlist and on the routed netlist that OpenROAD writes. The runner compiles the netlist with the committed models of `verilog/` and their path delays (`iverilog -g2012 -gspecify`), and compares it with the behavioural model `block/dp12t_block_model.v` over a fixed list of directed vectors and a fixed count of random vectors from a fixed seed. Each vector is sampled well after the slowest path has settled, and an output that moves later than the slowest path allows fails. Both times are derived in `block/dp12t_block_tb.v`. The testbench never raises oe_y and oe_a together, and it releases the bus for one sample time before the other driver takes it. A mismatch, an X or Z on y, co or an enabled bus, or a bus that is not released prints a line that begins `gate-level:` and fails the run. You can give the runner `--netlist FILE`, `--models DIR` and `--output DIR` (default `build/block`).
+`make gate-level` runs `block/gate_level.sh` on the source netlist and on the routed netlist that OpenROAD writes. The runner compiles the netlist with the committed models of `verilog/` and their path delays (`iverilog -g2012 -gspecify`), and compares it with the behavioural model `block/dp12t_block_model.v` over a fixed list of directed vectors and a fixed count of random vectors from a fixed seed. Each vector is sampled well after the slowest path has settled, and an output that moves later than the slowest path allows fails. Both times are derived in `block/dp12t_block_tb.v`. The testbench never raises oe_y and oe_a together, and it releases the bus for one sample time before the other driver takes it. A mismatch, an X or Z on y, co or an enabled bus, or a bus that is not released prints a line that begins `gate-level:` and fails the run. You can give the runner `--netlist FILE`, `--models DIR` and `--output DIR` (default `build/block`). The simulation stops after 120 s and the runner then reports a time-out.
 
 ## Layout
 
