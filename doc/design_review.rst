@@ -92,6 +92,11 @@ The plan was reviewed before any design work. Each finding below keeps the numbe
      - medium
      - Two entries on one patch, ``tests/faults/mux2_s_d0_swap.patch``. The LVS entry's build remakes MUX2_X4's GDS only. The gate-level entry's build writes MUX2_X4's Verilog model from the patched cell table and the committed tt Liberty, and its command is the gate-level test, which has no dependency on the models step.
      - The ``faults`` check of ``signoff run``: ``mux2_s_d0_swap_lvs`` is caught by ``lvs:MUX2_X4`` and ``mux2_s_d0_swap_gate_level`` by the line ``gate-level: MISMATCH`` of ``block/gate_level.sh``, in the run at commit 2ea6551.
+   * - 24
+     - The characterisation budget is full before the synthesis step. 51 ngspice runs a corner become about 80 with the core cells, and signoff's ``arcs`` re-simulates about 144 ``when`` groups a corner against 61, while the time of ``signoff run`` was recorded nowhere.
+     - medium
+     - ``make test`` prints the wall time of each step against its budget in lines that begin ``step:``, and ``.ci/run`` prints the set-up time. The step that adds MUX4_X2 measures characterisation and ``signoff run`` on 2 cores and cuts repeated work until both fit, never an arc, a corner or a check.
+     - The step lines of ``.ci/run`` on a clean clone of commit 511321d, pinned to 2 cores: set-up 38 s (budget 180 s), layouts and views 4 s (180 s), extraction and characterisation 477 s (1200 s), routed block 7 s (360 s), unit, proof, drive and gate-level tests 135 s (120 s, over by 15 s), ``signoff run`` 199 s (1200 s), 860 s in all.
 
 Second review of the plan
 -------------------------

@@ -47,7 +47,7 @@ The plan extracts every logic cell with wire resistance (`parasitics = "rc"`), b
 
 Wire resistance adds 1.0 to 1.4 % here. A hand estimate for INV_X4, 15 ohm of poly from A to the gates times their 10.9 fF and 9.6 ohm from the drains to Y times the load, gives 0.44 to 0.56 ps against the 0.76 to 0.82 ps simulated. The rest comes from the contacts to the rails, about 7 ohm on each, which weaken the drive. The characteriser, run on the rc netlists at commit 47b5edf, gave 77.15 and 71.88 ps for INV_X4 at the same point.
 
-The characterisation of all eight cells at tt and ss on 2 workers took 960 s of wall time on the capacitance-only netlists and 817 s on the rc netlists, on 19 December 2026 with other simulations sharing the machine, so the two times differ by noise more than by the netlists. ngspice time for FA_X2 and INV_X4 at tt was 434 s on the capacitance-only netlists and 470 s on the rc netlists. In `.ci/run` at commit 571c85a, alone on 2 cores, the characterisation of the committed Liberty took 667 s of wall time, 56 % of its 20 minutes, with FAI_X2's SN runs taken apart from its CON runs (20 runs a corner for FAI_X2 where there were 14).
+The characterisation of all eight cells at tt and ss on 2 workers took 960 s of wall time on the capacitance-only netlists and 817 s on the rc netlists, on 19 December 2026 with other simulations sharing the machine, so the two times differ by noise more than by the netlists. ngspice time for FA_X2 and INV_X4 at tt was 434 s on the capacitance-only netlists and 470 s on the rc netlists. In `.ci/run` at commit 571c85a, alone on 2 cores, the characterisation of the committed Liberty took 667 s of wall time, 56 % of its 20 minutes, with FAI_X2's SN runs taken apart from its CON runs (20 runs a corner for FAI_X2 where there were 14). In `.ci/run` at commit 511321d, pinned to 2 cores, the 102 runs took 467 s of wall time, 39 % of the budget.
 
 ### Tables
 
