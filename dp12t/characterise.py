@@ -742,7 +742,7 @@ def main(argv=None):
                 path = Path(options.output) / f"{corners[name].library}.lib"
                 unchecked[path] = path.with_name(f"{path.name}.unchecked")
                 liberty.write(unchecked[path], corners[name], entries)
-                liberty.read_library(unchecked[path])
+                liberty.read_library(unchecked[path], name=f"{path} as written")
             for path, written in unchecked.items():
                 os.replace(written, path)
                 say(f"characterise: wrote {path}")

@@ -244,22 +244,24 @@ def text_of(value):
     return str(value).strip().strip('"')
 
 
-def read_library(path):
-    """Parse a Liberty file and check every group, attribute and table in it."""
+def read_library(path, name=None):
+    """Parse a Liberty file and check every group, attribute and table in it. Faults name the file as name,
+    by default its path."""
+    name = name or path
     try:
         text = Path(path).read_text()
     except OSError as error:
-        raise LibertyError(f"{path}: cannot read: {error.strerror or error}") from None
+        raise LibertyError(f"{name}: cannot read: {error.strerror or error}") from None
     except UnicodeDecodeError as error:
-        raise LibertyError(f"{path}: cannot read: byte {error.start} is not UTF-8") from None
+        raise LibertyError(f"{name}: cannot read: byte {error.start} is not UTF-8") from None
     try:
         library = parse_liberty(text)
     except Exception as error:
         # the parser raises its own errors, lark's and ValueError; each means the file is unreadable
-        raise LibertyError(f"{path}: cannot parse: {' '.join(str(error).split()) or type(error).__name__}") from None
+        raise LibertyError(f"{name}: cannot parse: {' '.join(str(error).split()) or type(error).__name__}") from None
     if library.group_name != "library":
-        raise LibertyError(f"{path}: the top group is {library.group_name}, not library")
-    check_library(library, str(path))
+        raise LibertyError(f"{name}: the top group is {library.group_name}, not library")
+    check_library(library, str(name))
     return library
 
 

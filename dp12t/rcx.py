@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from dp12t import switches, template
-from dp12t.spice import Groups, element_value, logical_lines, number, split_card, transistor_sizes
+from dp12t.spice import CardError, Groups, element_value, logical_lines, number, split_card, subckt, transistor_sizes
 
 KIT = "ihp-sg13g2"
 CELLS = ["FA_X2", "FAI_X2", "MUX2_X4", "EINV_X4", "INV_X4"]
@@ -130,7 +130,13 @@ def read(path, cell):
         cards = logical_lines(text)
     except ValueError as error:
         raise RcxError(f"{cell}: {path}: {error}") from None
-    found, current, names = None, None, set()
+    try:
+        ports, cards = subckt(cards, cell)
+    except CardError as error:
+        raise RcxError(f"{cell}: {path}:{error.line}: {error}" if error.line else f"{cell}: {path}: {error}") from None
+    if ports is None:
+        raise RcxError(f"{cell}: {path} has no .subckt {cell} with devices")
+    found, names = Extraction(ports), set()
     for count, line in cards:
         where = f"{cell}: {path}:{count}"
         try:
@@ -140,40 +146,6 @@ def read(path, cell):
         if not words:
             raise RcxError(f"{where}: {line[:60]!r} has no element name")
         head = words[0].lower()
-
-        # subcircuit bounds
-        if head == ".subckt":
-            if current is not None:
-                raise RcxError(f"{where}: .subckt inside .subckt {current}")
-            if len(words) < 2:
-                raise RcxError(f"{where}: .subckt without a name")
-            if parameters:
-                raise RcxError(f"{where}: .subckt {words[1]} has parameter {next(iter(parameters))}, "
-                               "which the reader does not take")
-            current, names = words[1], set()
-            if current == cell:
-                if found is not None:
-                    raise RcxError(f"{where}: a second .subckt {cell}")
-                twice = sorted({port for port in words[2:] if words[2:].count(port) > 1})
-                if twice:
-                    raise RcxError(f"{where}: .subckt {cell} names port {twice[0]} twice")
-                found = Extraction(words[2:])
-            continue
-        if head == ".ends":
-            if current is None:
-                raise RcxError(f"{where}: .ends without .subckt")
-            if len(words) > 1 and words[1] != current:
-                raise RcxError(f"{where}: .ends {words[1]} closes .subckt {current}")
-            current = None
-            continue
-        if head == ".end":
-            break
-        if current is None:
-            raise RcxError(f"{where}: {line[:60]!r} outside a .subckt")
-        if current != cell:
-            continue
-
-        # cards of the wanted cell
         if head in names:
             raise RcxError(f"{where}: {words[0]} is named twice in .subckt {cell}")
         names.add(head)
@@ -206,9 +178,7 @@ def read(path, cell):
             (found.resistors if kind == "resistor" else found.capacitors).append((words[1], words[2], value))
         else:
             raise RcxError(f"{where}: cannot read {line[:60]!r}")
-    if current is not None:
-        raise RcxError(f"{cell}: {path}: .subckt {current} has no .ends")
-    if found is None or not found.devices:
+    if not found.devices:
         raise RcxError(f"{cell}: {path} has no .subckt {cell} with devices")
     return found
 

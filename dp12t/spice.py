@@ -104,6 +104,57 @@ def logical_lines(text):
     return lines
 
 
+class CardError(ValueError):
+    """A fault of a netlist, at a card's line number or, where line is None, of the whole file."""
+
+    def __init__(self, line, message):
+        super().__init__(message)
+        self.line = line
+
+
+def subckt(cards, cell):
+    """Return the ports of cell's .subckt, or None where it has none, and its cards as (line number, card).
+
+    Every .subckt must close with its own .ends before the next opens, and a card outside any .subckt is refused."""
+    ports, found, current = None, [], None
+    for count, line in cards:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            words = re.sub(r"\s*=\s*", "=", line).split()
+            if current is not None:
+                raise CardError(count, f".subckt inside .subckt {current}")
+            if len(words) < 2:
+                raise CardError(count, ".subckt without a name")
+            current = words[1]
+            seen = set()
+            for port in words[2:]:
+                if "=" in port:
+                    raise CardError(count, f".subckt {current} has parameter {port}, which the reader does not take")
+                if port in seen:
+                    raise CardError(count, f".subckt {current} names port {port} twice")
+                seen.add(port)
+            if current == cell:
+                if ports is not None:
+                    raise CardError(count, f"a second .subckt {cell}")
+                ports = words[2:]
+        elif head == ".ends":
+            if current is None:
+                raise CardError(count, ".ends without .subckt")
+            if len(words) > 1 and words[1] != current:
+                raise CardError(count, f".ends {words[1]} closes .subckt {current}")
+            current = None
+        elif head == ".end":
+            break
+        elif current is None:
+            raise CardError(count, f"{line[:60]!r} outside a .subckt")
+        elif current == cell:
+            found.append((count, line))
+    if current is not None:
+        raise CardError(None, f".subckt {current} has no .ends")
+    return ports, found
+
+
 class Groups:
     """Union-find over node names."""
 

@@ -2,7 +2,7 @@
 import re
 from dataclasses import dataclass, field
 
-from dp12t.spice import OPEN_OHMS, Groups, element_value, logical_lines, split_card, transistor_sizes
+from dp12t.spice import OPEN_OHMS, CardError, Groups, element_value, logical_lines, split_card, subckt, transistor_sizes
 
 MOS = re.compile(r"sg13_(?:lv|hv)_(nmos|pmos)$", re.I)
 
@@ -70,17 +70,6 @@ def element(netlist, wires, where, line):
         raise NetlistError(f"{where}: cannot read {line[:60]!r}")
 
 
-def check_ports(words, where):
-    """Refuse a parameter or a repeated port on a .subckt line."""
-    seen = set()
-    for port in words[2:]:
-        if "=" in port:
-            raise NetlistError(f"{where}: .subckt {words[1]} has parameter {port}, which the reader does not take")
-        if port in seen:
-            raise NetlistError(f"{where}: .subckt {words[1]} names port {port} twice")
-        seen.add(port)
-
-
 def read(path, cell):
     """Read the .subckt of cell from a flat extracted netlist."""
     try:
@@ -91,47 +80,18 @@ def read(path, cell):
         cards = logical_lines(text)
     except ValueError as error:
         raise NetlistError(f"{path}: {error}") from None
-    netlist, current, wires = None, None, []
+    try:
+        ports, cards = subckt(cards, cell)
+    except CardError as error:
+        raise NetlistError(f"{path}:{error.line}: {error}" if error.line else f"{path}: {error}") from None
+    if ports is None:
+        raise NetlistError(f"{path} has no .subckt {cell}")
+    netlist, wires = Netlist(cell, ports), []
     for count, line in cards:
         where = f"{path}:{count}"
-        words = line.split()
-        head = words[0].lower()
-
-        # subcircuit bounds
-        if head == ".subckt":
-            if current is not None:
-                raise NetlistError(f"{where}: .subckt inside .subckt {current}")
-            if len(words) < 2:
-                raise NetlistError(f"{where}: .subckt without a name")
-            current = words[1]
-            if current == cell:
-                if netlist is not None:
-                    raise NetlistError(f"{where}: a second .subckt {cell}")
-                check_ports(words, where)
-                netlist = Netlist(cell, words[2:])
-            continue
-        if head == ".ends":
-            if current is None:
-                raise NetlistError(f"{where}: .ends without .subckt")
-            if len(words) > 1 and words[1] != current:
-                raise NetlistError(f"{where}: .ends {words[1]} closes .subckt {current}")
-            current = None
-            continue
-        if head == ".end":
-            break
-        if current is None:
-            raise NetlistError(f"{where}: {line[:60]!r} outside a .subckt")
-        if current != cell:
-            continue
-
-        # cards of the wanted cell
-        if head.startswith("."):
-            raise NetlistError(f"{where}: {words[0]} inside .subckt {cell}")
+        if line.startswith("."):
+            raise NetlistError(f"{where}: {line.split()[0]} inside .subckt {cell}")
         element(netlist, wires, where, line)
-    if current is not None:
-        raise NetlistError(f"{path}: .subckt {current} has no .ends")
-    if netlist is None:
-        raise NetlistError(f"{path} has no .subckt {cell}")
     join(netlist, wires)
     return netlist
 

@@ -310,7 +310,7 @@ def test_written_liberty_is_read_back(tmp_path, monkeypatch, capsys, slew, good)
         assert returned == 0 and written == ["dp12t_tt_1p20V_25C.lib"]
     else:
         assert returned == 1 and written == [] and not output.out
-        assert output.err == (f"characterise: FAILED: {tmp_path / 'lib' / 'dp12t_tt_1p20V_25C.lib.unchecked'}: cell (EINV_X4): pin (ZN): "
+        assert output.err == (f"characterise: FAILED: {tmp_path / 'lib' / 'dp12t_tt_1p20V_25C.lib'} as written: cell (EINV_X4): pin (ZN): "
                               "timing (related_pin A, timing_type combinational): rise_transition (delay_7x7): values holds -1e-06, "
                               "which is negative\n")
 
