@@ -40,7 +40,7 @@ $(TECH): tech/make_tech.py dp12t/template.py $(VENV)/.installed
 	$(PYTHON) tech/make_tech.py --output $@
 
 # layouts; lclayout cells read the committed technology file
-build/gds/%.gds: layout/%.py layout/generate.py dp12t/template.py dp12t/finish.py dp12t/draw.py tech/dp12t_lclayout.py $(VENV)/.installed
+build/gds/%.gds: layout/%.py layout/generate.py dp12t/template.py dp12t/finish.py dp12t/draw.py dp12t/contacts.py tech/dp12t_lclayout.py $(VENV)/.installed
 	$(PYTHON) layout/generate.py $* --output $@
 
 # LEF abstracts from the finished GDS

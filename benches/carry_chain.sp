@@ -79,6 +79,10 @@ meas tran dp12t_fall_span_s trig v(carry2) val=$&half td=7n fall=1 targ v(carry6
 meas tran kit_rise_span_s trig v(kit_carry2) val=$&half td=1n rise=1 targ v(kit_carry6) val=$&half td=1n rise=1
 meas tran kit_fall_span_s trig v(kit_carry2) val=$&half td=7n fall=1 targ v(kit_carry6) val=$&half td=7n fall=1
 
+* measure CI to SN of bit 4, an even bit whose SN follows its carry while A and B differ
+meas tran ci_sn_rise_s trig v(carry4) val=$&half td=1n rise=1 targ v(fai_sum_n4) val=$&half td=1n rise=1
+meas tran ci_sn_fall_s trig v(carry4) val=$&half td=7n fall=1 targ v(fai_sum_n4) val=$&half td=7n fall=1
+
 * convert to ps, over four bits
 let dp12t_rise_span_ps = dp12t_rise_span_s * 1e12
 let dp12t_fall_span_ps = dp12t_fall_span_s * 1e12
@@ -88,6 +92,8 @@ let dp12t_rise_ps = dp12t_rise_span_ps / 4
 let dp12t_fall_ps = dp12t_fall_span_ps / 4
 let kit_rise_ps = kit_rise_span_ps / 4
 let kit_fall_ps = kit_fall_span_ps / 4
+let ci_sn_rise_ps = ci_sn_rise_s * 1e12
+let ci_sn_fall_ps = ci_sn_fall_s * 1e12
 
 * average the two edges and compare
 let dp12t_bit_ps = (dp12t_rise_ps + dp12t_fall_ps) / 2
@@ -97,5 +103,6 @@ let ratio = dp12t_bit_ps / kit_bit_ps
 print dp12t_rise_span_ps dp12t_fall_span_ps kit_rise_span_ps kit_fall_span_ps
 print dp12t_rise_ps dp12t_fall_ps kit_rise_ps kit_fall_ps
 print dp12t_bit_ps kit_bit_ps ratio
+print ci_sn_rise_ps ci_sn_fall_ps
 .endc
 .end

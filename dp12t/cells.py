@@ -4,6 +4,8 @@ from collections.abc import Mapping
 from dataclasses import dataclass, field
 from numbers import Real
 
+from dp12t import logic
+
 
 @dataclass(frozen=True)
 class Cell:
@@ -13,8 +15,11 @@ class Cell:
     functions: dict = field(default_factory=dict)
     three_state: dict = field(default_factory=dict)
     drive: int = 0
-    # a cell whose outputs are another cell's inner stages, and whose drive names that cell's strength
-    stages_of: str = ""
+    # {output: {path name: (condition, pull-down X, pull-up X)}}: the strength of one path, weakest over the
+    # input states in which it alone drives the output; such an output is not held to drive
+    paths: dict = field(default_factory=dict)
+    # {output: X}: the least strength of the weakest pull-down and pull-up; such an output is not held to drive
+    floor: dict = field(default_factory=dict)
     # {output: {other output: farads}}: loads held on other outputs while this output's tables are taken
     held: dict = field(default_factory=dict)
     # {output: farads}: a max_capacitance below the table's largest load
@@ -32,6 +37,9 @@ MAJORITY = "(A&B)|(CI&(A|B))"
 # FAI_X2's SN stage switches only after CON, so SN is characterised with this load on CON, which is
 # also CON's limit: one FAI_X2 CI (10.0 fF at tt) and 5 fF of wire (29 um at 0.173 fF/um)
 FAI_CON_LOAD = 15e-15
+
+# a weaker CON or SN needs more than the characteriser's settle window at ss and 600 fF
+STAGE_FLOOR = 0.333
 
 CELLS = {
     cell.name: cell
@@ -52,7 +60,11 @@ CELLS = {
             outputs=("CON", "SN"),
             functions={"CON": f"!({MAJORITY})", "SN": "!(A^B^CI)"},
             drive=2,
-            stages_of="FA_X2",
+            paths={"CON": {
+                "CI path": ("A^B", 0.811, 0.714),
+                "generate pair": ("(A&B&!CI)|(!A&!B&CI)", 0.811, 0.714),
+            }},
+            floor={"CON": STAGE_FLOOR, "SN": STAGE_FLOOR},
             held={"SN": {"CON": FAI_CON_LOAD}},
             max_capacitance={"CON": FAI_CON_LOAD},
             generator="klayout.db",
@@ -139,6 +151,76 @@ def check_held(cell):
                 raise CellError(f"{cell.name}: {output} holds {farads!r} F on {other}, which is not finite")
             if farads <= 0:
                 raise CellError(f"{cell.name}: {output} holds {farads!r} F on {other}, which is not above zero")
+
+
+def strength_above_zero(where, strength):
+    if isinstance(strength, bool) or not isinstance(strength, Real):
+        raise CellError(f"{where} is {strength!r}, which is no strength")
+    if not math.isfinite(strength):
+        raise CellError(f"{where} is X{strength!r}, which is not finite")
+    if strength <= 0:
+        raise CellError(f"{where} is X{strength!r}, which is not above zero")
+
+
+def selected_states(where, cell, condition):
+    """The input states that a path's condition selects."""
+    if not isinstance(condition, str):
+        raise CellError(f"{where} has condition {condition!r}, which is no logic expression")
+    try:
+        tree = logic.parse(condition)
+    except logic.ExpressionError as error:
+        raise CellError(f"{where}: {error}") from None
+    unknown = logic.pins_of(tree) - set(cell.inputs)
+    if unknown:
+        raise CellError(f"{where}: {condition!r} names {', '.join(sorted(unknown))}, which is no input of the cell")
+    return [state for state in logic.states(list(cell.inputs)) if logic.evaluate(tree, state)]
+
+
+def check_strengths(cell):
+    """Fail on paths or a floor that the drive check cannot judge, and on an output that none of them covers."""
+    try:
+        logic.check_cell(cell)
+    except logic.ExpressionError as error:
+        raise CellError(str(error)) from None
+    drive = cell.drive
+    if isinstance(drive, bool) or not isinstance(drive, Real) or not math.isfinite(drive) or drive < 0:
+        raise CellError(f"{cell.name}: drive is {drive!r}, which is no finite drive of 0 or more")
+    for name, entries in (("paths", cell.paths), ("floor", cell.floor)):
+        if not isinstance(entries, Mapping):
+            raise CellError(f"{cell.name}: {name} is {entries!r}, not a mapping of outputs")
+        for output in entries:
+            if output not in cell.outputs:
+                raise CellError(f"{cell.name}: {name} names {output!r}, which is no output of the cell")
+
+    # paths, each driving its output both ways in the states it selects
+    for output, paths in cell.paths.items():
+        if not isinstance(paths, Mapping):
+            raise CellError(f"{cell.name}: paths of {output} is {paths!r}, not a mapping of path names")
+        if not paths:
+            raise CellError(f"{cell.name}: paths of {output} names no path")
+        for name, path in paths.items():
+            if not isinstance(name, str) or not name.strip():
+                raise CellError(f"{cell.name}: {output} has path name {name!r}, which is no name")
+            where = f"{cell.name}: {output} {name}"
+            if not isinstance(path, tuple) or len(path) != 3:
+                raise CellError(f"{where} is {path!r}, not (condition, pull-down X, pull-up X)")
+            condition, pull_down, pull_up = path
+            states = selected_states(where, cell, condition)
+            strength_above_zero(f"{where} pull-down", pull_down)
+            strength_above_zero(f"{where} pull-up", pull_up)
+            levels = {logic.output_level(cell, output, state) for state in states}
+            for level, kind in ((0, "pull-down"), (1, "pull-up")):
+                if level not in levels:
+                    raise CellError(f"{where}: {condition!r} selects no state in which the {kind} drives {output}")
+
+    # floors
+    for output, strength in cell.floor.items():
+        strength_above_zero(f"{cell.name}: {output} floor", strength)
+
+    # every output held to something
+    for output in cell.outputs:
+        if output not in cell.paths and output not in cell.floor and not drive:
+            raise CellError(f"{cell.name}: {output} has no drive, paths or floor in the cell table")
 
 
 def pin_direction(cell, pin):

@@ -1,5 +1,6 @@
 # Output stage strength against the cell table
 import argparse
+import math
 import sys
 
 import numpy as np
@@ -15,6 +16,12 @@ SUPPLIES = {"VDD": 1, "VSS": 0}
 # an output stage must lie within this share of the strength its drive names
 TOLERANCE = 0.05
 
+# Let a floor pass a strength that the network solve leaves a rounding error below it, such as
+# three equal devices in series against a floor of 1/3.
+SLACK = 1e-9
+
+KINDS = ("pull-down", "pull-up")
+
 
 class DriveError(Exception):
     pass
@@ -25,19 +32,47 @@ def units(transistor):
     return (transistor.width / UNIT_WIDTH[transistor.kind]) * (UNIT_LENGTH / transistor.length)
 
 
-def conductance(netlist, levels, node, rail, fixed):
-    """Effective conductance between node and rail of the channels that conduct, in units.
-
-    Nets held by a source other than the rail stop the search, so only the network that
-    joins node to rail counts, series and parallel and bridged alike."""
+def channels(netlist, levels, node, rail, fixed):
+    """The channels that conduct as (one end, other end, units, gate), leaving out any on a net
+    held by a source other than node and rail."""
     stops = set(fixed) - {node, rail}
-    edges = []
+    found = []
     for transistor in netlist.transistors:
         if not switches.conducts(transistor, levels.get(transistor.gate)):
             continue
         one, other = transistor.drain, transistor.source
         if one != other and not {one, other} & stops:
-            edges.append((one, other, units(transistor)))
+            found.append((one, other, units(transistor), transistor.gate))
+    return found
+
+
+def routes(netlist, levels, node, rail, fixed):
+    """The gates of each chain of conducting channels from node to rail. Fingers and repeated
+    chains of the same gates give one entry."""
+    edges = channels(netlist, levels, node, rail, fixed)
+    found = set()
+
+    # walk every simple chain
+    def walk(here, visited, gates):
+        for one, other, _, gate in edges:
+            for start, end in ((one, other), (other, one)):
+                if start != here or end in visited:
+                    continue
+                if end == rail:
+                    found.add(gates | {gate})
+                else:
+                    walk(end, visited | {end}, gates | {gate})
+
+    walk(node, {node}, frozenset())
+    return found
+
+
+def conductance(netlist, levels, node, rail, fixed):
+    """Effective conductance between node and rail of the channels that conduct, in units.
+
+    Nets held by a source other than the rail stop the search, so only the network that
+    joins node to rail counts, series and parallel and bridged alike."""
+    edges = [(one, other, siemens) for one, other, siemens, _ in channels(netlist, levels, node, rail, fixed)]
 
     # nets reached from node without passing the rail
     reached, frontier = {node}, [node]
@@ -72,10 +107,15 @@ def conductance(netlist, levels, node, rail, fixed):
                      for one, other, siemens in edges if node in (one, other) and one in reached and other in reached))
 
 
-def strengths(netlist, cell, node):
-    """The weakest pull-down and pull-up on node over every input state that drives it, in units."""
+def strengths(netlist, cell, node, condition=""):
+    """The weakest pull-down and pull-up on node over every input state that drives it, in units.
+
+    A condition keeps only the input states it selects."""
+    selected = logic.parse(condition) if condition else ("const", 1)
     weakest = {0: None, 1: None}
     for state in logic.states(list(cell.inputs)):
+        if not logic.evaluate(selected, state):
+            continue
         fixed = SUPPLIES | state
         levels = switches.levels(netlist, fixed)
         level = levels.get(node)
@@ -90,11 +130,19 @@ def strengths(netlist, cell, node):
         found = conductance(netlist, levels, node, rail, fixed)
         if found <= 0:
             raise DriveError(f"{cell.name}: nothing joins {node} to {rail} at {logic.condition(state)}")
+
+        # one path alone in each state a condition selects
+        chains = routes(netlist, levels, node, rail, fixed) if condition else set()
+        if len(chains) > 1:
+            named = " and ".join(sorted("&".join(sorted(gates)) for gates in chains))
+            raise DriveError(f"{cell.name}: {condition} selects {logic.condition(state)}, where {named} "
+                             f"each join {node} to {rail}, not one path alone")
         if weakest[level] is None or found < weakest[level]:
             weakest[level] = found
     missing = [name for level, name in ((0, "pull-down"), (1, "pull-up")) if weakest[level] is None]
     if missing:
-        raise DriveError(f"{cell.name}: no input state drives {node} through its {missing[0]}")
+        among = f" of {condition}" if condition else ""
+        raise DriveError(f"{cell.name}: no input state{among} drives {node} through its {missing[0]}")
     return weakest[0], weakest[1]
 
 
@@ -120,28 +168,47 @@ def read(cell, pattern):
     return netlist
 
 
+def floored(strength):
+    """Three decimals rounded down, so a strength just below a floor never prints as equal to it."""
+    return f"{math.floor(strength * 1000 * (1 + SLACK)) / 1000:.3f}"
+
+
 def check(cell, pattern, report=print):
-    """Compare each output's weakest pull-down and pull-up with the cell's drive; return the faults."""
+    """Compare each output's paths, floor or drive in the cell table with its CDL; return the faults."""
+    try:
+        table.check_strengths(cell)
+    except table.CellError as error:
+        raise DriveError(str(error)) from None
+    if not cell.outputs:
+        report(f"drive {cell.name}: no outputs, nothing to compare")
+        return []
     netlist = read(cell, pattern)
     faults = []
-    if cell.stages_of:
-        # the outputs are the inner stages of another cell, so they must match those
-        other = table.CELLS[cell.stages_of]
-        reference = read(other, pattern)
-        for output in cell.outputs:
-            inner = output
-            have, want = strengths(netlist, cell, output), strengths(reference, other, inner)
-            for kind, got, expected in zip(("pull-down", "pull-up"), have, want):
+    for output in cell.outputs:
+        # paths within the tolerance of their strengths
+        for name, (condition, *recorded) in cell.paths.get(output, {}).items():
+            found = strengths(netlist, cell, output, condition)
+            for kind, got, expected in zip(KINDS, found, recorded):
                 ok = abs(got / expected - 1) <= TOLERANCE
-                report(f"drive {cell.name} {output}: {kind} {got:.3f} against {other.name} {inner} {expected:.3f}: "
+                report(f"drive {cell.name} {output}: {name} {kind} X{got:.3f} against X{expected:g}: "
                        f"{'ok' if ok else 'FAILED'}")
                 if not ok:
-                    faults.append(f"{cell.name} {output} {kind} is {got:.3f}, {other.name} {inner} {expected:.3f}")
-        return faults
-    if cell.drive <= 0:
-        raise DriveError(f"{cell.name} has no drive in the cell table")
-    for output in cell.outputs:
-        for kind, got in zip(("pull-down", "pull-up"), strengths(netlist, cell, output)):
+                    faults.append(f"{cell.name} {output} {name} {kind} is X{got:.3f}, not X{expected:g}")
+
+        # weakest state at or above the floor
+        if output in cell.floor:
+            least = cell.floor[output]
+            for kind, got in zip(KINDS, strengths(netlist, cell, output)):
+                ok = got >= least * (1 - SLACK)
+                report(f"drive {cell.name} {output}: {kind} X{floored(got)}, at least X{least:g}: "
+                       f"{'ok' if ok else 'FAILED'}")
+                if not ok:
+                    faults.append(f"{cell.name} {output} {kind} is X{floored(got)}, below X{least:g}")
+
+        # the drive in the name, for an output without paths or floor
+        if output in cell.paths or output in cell.floor:
+            continue
+        for kind, got in zip(KINDS, strengths(netlist, cell, output)):
             ok = abs(got / cell.drive - 1) <= TOLERANCE
             report(f"drive {cell.name} {output}: {kind} X{got:.3f} against X{cell.drive}: {'ok' if ok else 'FAILED'}")
             if not ok:
@@ -160,11 +227,7 @@ def main(argv=None):
         for name in options.cells:
             if name not in table.CELLS:
                 raise DriveError(f"{name} is not in the cell table")
-            cell = table.CELLS[name]
-            if not cell.outputs:
-                print(f"drive {name}: no outputs, nothing to compare")
-                continue
-            faults += check(cell, options.schematic)
+            faults += check(table.CELLS[name], options.schematic)
     except (DriveError, switches.NetlistError, logic.ExpressionError) as error:
         print(f"drive: cannot run: {error}")
         return 2

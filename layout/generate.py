@@ -16,7 +16,7 @@ sys.path.insert(0, ROOT)
 
 import klayout.db as db  # noqa: E402
 
-from dp12t import cells, finish, template  # noqa: E402
+from dp12t import cells, contacts, finish, template  # noqa: E402
 
 TECH = os.path.join(ROOT, "tech", "dp12t_lclayout.py")
 LCLAYOUT = os.path.join(os.path.dirname(sys.executable), "lclayout")
@@ -208,6 +208,14 @@ def main(argv=None):
         if drawn.name != name:
             raise SystemExit(f"generate: {path}: draw returned the cell {drawn.name}, not {name}")
     check_drawn(layout, name, path)
+
+    # fill every contacted junction
+    try:
+        counts = contacts.fill(layout, name)
+    except contacts.ContactError as error:
+        raise SystemExit(f"generate: {error}")
+    print(f"generate: {name} has {counts.after} diffusion contacts ({counts.before} before filling), "
+          f"where the Cont rules alone allow {counts.allowed}")
 
     os.makedirs(folder, exist_ok=True)
     template.write(layout, output)

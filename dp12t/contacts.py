@@ -1,0 +1,210 @@
+# Diffusion contact filling
+from collections import namedtuple
+
+import klayout.db as db
+
+from dp12t import finish, template as t
+
+# kit rules that the template leaves out, nm
+CONT_TO_GATE = 110  # Cnt.f
+PSD_TO_CONT = 90  # Cnt.g1 and Cnt.g2
+M1_END_CAP = 50  # M1.c1
+M1_WIDE = 300  # M1.e, lines wider than this
+M1_WIDE_RUN = 1000  # M1.e, parallel runs longer than this
+
+CONT_PITCH = t.CONT_SIZE + t.CONT_SPACE
+BAR_HALF = max(t.CONT_SIZE, t.M1_MIN_WIDTH) // 2
+TIE_BANDS = (t.PTIE_BAND, t.NTIE_BAND)
+EUCLIDIAN = db.Metrics.Euclidian
+
+
+# diffusion contacts before and after filling, and what the Cont rules alone would allow
+Counts = namedtuple("Counts", "before after allowed")
+
+
+class ContactError(Exception):
+    pass
+
+
+def region(layout, cell, pair):
+    index = layout.find_layer(pair[0], pair[1])
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index))
+
+
+def near(box, other, distance):
+    """True where other overlaps box or comes closer than distance to it."""
+    shape = db.Region(box)
+    close = other & db.Region(box.enlarged(distance, distance))
+    if close.is_empty():
+        return False
+    return not (shape & close).is_empty() or not shape.separation_check(close, distance, False, EUCLIDIAN).is_empty()
+
+
+def enclosed(box, other, distance):
+    """True where other covers box with at least distance all round."""
+    shape = db.Region(box)
+    if not (shape - other).is_empty():
+        return False
+    outside = db.Region(box.enlarged(2 * distance, 2 * distance)) - other
+    return outside.is_empty() or shape.separation_check(outside, distance, False, EUCLIDIAN).is_empty()
+
+
+def metal_faults(metal):
+    """Width, space, notch and wide-metal space faults of Metal1 (M1.a, M1.b, M1.e)."""
+    merged = metal.merged()
+    found = merged.width_check(t.M1_MIN_WIDTH, False, EUCLIDIAN)
+    found += merged.space_check(finish.M1_SPACE, False, EUCLIDIAN)
+    # Take wide lines and runs as the kit's deck does, above M1_WIDE and from M1_WIDE_RUN + 1 nm.
+    wide = merged.sized(-M1_WIDE // 2).sized(M1_WIDE // 2)
+    found += merged.separation_check(wide, finish.M1_WIDE_SPACE, False, db.Metrics.Projection, None, M1_WIDE_RUN + 1)
+    return {str(pair) for pair in found.each()}
+
+
+def where(box):
+    centre = box.center()
+    return f"({centre.x * t.DBU:.3f}, {centre.y * t.DBU:.3f}) um"
+
+
+def in_tie_band(box):
+    centre = box.center().y
+    return any(bottom < centre < top for bottom, top in TIE_BANDS)
+
+
+class Filler:
+    """The contacts that fit a cell's contacted junctions, joined by Metal1 unless wiring is False."""
+
+    def __init__(self, layout, name, wiring=True):
+        cell = layout.cell(name) if layout is not None else None
+        if cell is None:
+            raise ContactError(f"{name}: no cell to fill with contacts")
+        self.layout = layout
+        self.cell = cell
+        self.name = name
+        self.wiring = wiring
+        self.activ = region(layout, cell, t.ACTIV).merged()
+        self.gate = region(layout, cell, t.GATPOLY).merged()
+        self.psd = region(layout, cell, t.PSD).merged()
+        self.contacts = region(layout, cell, t.CONT)
+        self.metal = (region(layout, cell, t.METAL1) + region(layout, cell, t.METAL1_PIN)).merged()
+        self.junctions = self.activ - self.gate
+        self.faults = metal_faults(self.metal)
+        outline = region(layout, cell, t.PRBOUNDARY).bbox()
+        if outline.empty():
+            raise ContactError(f"{name}: no outline to keep new Metal1 inside")
+        self.left = outline.left + finish.SIDE_KEEPOUT
+        self.right = outline.right - finish.SIDE_KEEPOUT
+
+    def diffusion_contacts(self):
+        """Every contact on Activ, checked to sit wholly in Activ, off GatPoly and under Metal1."""
+        found = []
+        for polygon in self.contacts.each():
+            box = polygon.bbox()
+            shape = db.Region(box)
+            if (shape & self.activ).is_empty():
+                continue
+            if not polygon.is_box() or box.width() != t.CONT_SIZE or box.height() != t.CONT_SIZE:
+                raise ContactError(f"{self.name}: the contact at {where(box)} is not a {t.CONT_SIZE} nm square")
+            if not (shape - self.activ).is_empty():
+                raise ContactError(f"{self.name}: the contact at {where(box)} crosses the edge of Activ")
+            if not (shape & self.gate).is_empty():
+                raise ContactError(f"{self.name}: the diffusion contact at {where(box)} lies on GatPoly")
+            if (shape & self.metal).is_empty():
+                raise ContactError(f"{self.name}: the diffusion contact at {where(box)} has no Metal1 over it")
+            if not (shape - self.metal).is_empty():
+                raise ContactError(f"{self.name}: the diffusion contact at {where(box)} is only partly under Metal1")
+            found.append(box)
+        return sorted(found, key=lambda box: (box.left, box.bottom))
+
+    def fits(self, candidate, first, junction, contacts):
+        """True where a new contact keeps the kit's Cont rules in its own junction, on the first contact's implant."""
+        if not (db.Region(candidate) - junction).is_empty():
+            return False
+        if not enclosed(candidate, self.activ, t.CONT_IN_ACTIV):
+            return False
+        if near(candidate, self.gate, CONT_TO_GATE) or near(candidate, contacts, t.CONT_SPACE):
+            return False
+        if (db.Region(first) & self.psd).is_empty():
+            return not near(candidate, self.psd, PSD_TO_CONT)
+        return enclosed(candidate, self.psd, PSD_TO_CONT)
+
+    def joins(self, bar, first, metal, faults):
+        """Return Metal1 with the bar added and its faults, or None where the bar breaks a Metal1 rule."""
+        if not self.wiring:
+            return metal, faults
+        if bar.left < self.left or bar.right > self.right:
+            return None
+        # A cell carries no net names, so the bar may touch only the Metal1 over its own contact.
+        shape = db.Region(bar)
+        touched = metal.interacting(shape)
+        if touched.count() != 1 or touched.interacting(db.Region(first)).is_empty():
+            return None
+        grown = (metal + shape).merged()
+        found = metal_faults(grown)
+        if found - faults:
+            return None
+        return grown, found
+
+    def column(self, first, axis, step):
+        """Grow a column out of one contact along one axis; return its new contacts and state."""
+        junction = self.junctions.interacting(db.Region(first))
+        contacts, metal, faults = self.contacts, self.metal, self.faults
+        centre = first.center()
+        reach = t.CONT_SIZE // 2 + M1_END_CAP
+        placed = []
+        for sign in (1, -1):
+            for k in range(1, t.ROW_HEIGHT // step + 1):
+                offset = sign * k * step
+                if axis == "y":
+                    candidate = first.moved(0, offset)
+                    tip = centre.y + offset + sign * reach
+                    bar = db.Box(centre.x - BAR_HALF, min(centre.y, tip), centre.x + BAR_HALF, max(centre.y, tip))
+                else:
+                    candidate = first.moved(offset, 0)
+                    tip = centre.x + offset + sign * reach
+                    bar = db.Box(min(centre.x, tip), centre.y - BAR_HALF, max(centre.x, tip), centre.y + BAR_HALF)
+                if not self.fits(candidate, first, junction, contacts):
+                    break
+                joined = self.joins(bar, first, metal, faults)
+                if joined is None:
+                    break
+                metal, faults = joined
+                contacts = contacts + db.Region(candidate)
+                placed.append(candidate)
+        return placed, contacts, metal, faults
+
+    def plan(self):
+        """Return the diffusion contacts there are and the ones to add."""
+        existing = self.diffusion_contacts()
+        added = []
+        for first in existing:
+            # Step a tie by whole sites, so that ties of rows shifted by any number of sites
+            # put their contacts on the same spots or a site apart.
+            if in_tie_band(first):
+                choices = [self.column(first, "x", t.SITE_WIDTH)]
+            else:
+                choices = [self.column(first, axis, CONT_PITCH) for axis in ("y", "x")]
+            placed, self.contacts, self.metal, self.faults = max(choices, key=lambda choice: len(choice[0]))
+            added += placed
+        return existing, added
+
+    def draw(self, added):
+        """Draw the new contacts and their Metal1, and merge Metal1."""
+        contact_layer = t.layer(self.layout, t.CONT)
+        for box in added:
+            self.cell.shapes(contact_layer).insert(box)
+        metal1 = t.layer(self.layout, t.METAL1)
+        drawn = db.Region(self.cell.shapes(metal1))
+        bars = self.metal - region(self.layout, self.cell, t.METAL1) - region(self.layout, self.cell, t.METAL1_PIN)
+        self.cell.shapes(metal1).clear()
+        self.cell.shapes(metal1).insert((drawn + bars).merged())
+
+
+def fill(layout, name):
+    """Fill every contacted junction of a finished cell with contacts and return the counts."""
+    allowed = len(Filler(layout, name, wiring=False).plan()[1])
+    filler = Filler(layout, name)
+    existing, added = filler.plan()
+    filler.draw(added)
+    return Counts(len(existing), len(existing) + len(added), len(existing) + allowed)
