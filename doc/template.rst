@@ -100,9 +100,9 @@ Cells
      - sg13g2_and2_1, two sg13g2_xor2_1 and sg13g2_a21o_1 (50.803)
    * - FAI_X2
      - CON = !MAJ(A, B, CI), SN = !(A ^ B ^ CI)
-     - 15
-     - 36.288
-     - 24
+     - 16
+     - 38.707
+     - 28 (24 transistors, partners of 2 fingers)
      - klayout.db
      - as FA_X2 (50.803)
    * - MUX2_X4
@@ -153,9 +153,13 @@ The areas are the ``CELL.area_um2`` figures of ``signoff run``. lclayout places 
 Full adders
 -----------
 
-FA_X2 and FAI_X2 are drawn with klayout.db from the transistor rows and wiring helpers in ``dp12t/draw.py``. Each cell has two diffusion strips. The left strip holds the carry stage in the order B A CI A B, with the CON drain between CI and the second A, and the right strip holds the sum stage in the order CI B A CON A B CI. FA_X2 adds the CO inverter at the left end of the left strip and the S inverter at the right end of the right strip. The break between the strips costs one gate pitch, so FA_X2 takes 20 sites where the plan's single strip would take 19.
+FA_X2 and FAI_X2 are drawn with klayout.db from the transistor rows and wiring helpers in ``dp12t/draw.py``. FA_X2 has two diffusion strips. The left strip holds the CO inverter and the carry stage in the order B A CI A B, with the CON drain between CI and the second A, and the right strip holds the sum stage in the order CI B A CON A B CI and the S inverter. The break between the strips costs one gate pitch, so FA_X2 takes 20 sites where a single strip would take 19.
 
-A, B and CI are horizontal Metal1 buses between the diffusions that contact every gate of their net. Over the carry stage the 1.20 um NMOS and 1.60 um PMOS leave room for gate contact centres between 1.92 and 2.74 um only, so the buses run at 1.96, 2.30 and 2.64 um there and step up over the break to the signal tracks at 2.10, 2.52 and 2.94 um. The buses span both stages, so no Metal1 strap can join the N and P drains of CON or SN inside them. In FA_X2 the N drain reaches the CO inverter's gate from below and the P drain reaches it from above, and the gate poly, widened between the two contacts, joins them. The S inverter's gate joins the SN drains in the same way. This puts about six squares of gate poly and two gate contacts between the N and P drains of CON and of SN, which an extraction without resistance leaves out. In FAI_X2, Metal1 straps just beyond the ends of the diffusion join CON at the left and SN at the right. Neither cell has Metal2.
+FAI_X2 is sized for the carry chain (doc/carry.rst) and drawn as one unbroken strip of 14 gates, B A B A CI A B on the carry side and B A CI CON A B CI on the sum side. Each partner of the CI device (A and B in series with CI) is two fingers of 1.36/1.60 um, the widest that the diffusion bands hold, so the four partner fingers share three n_ci drains and two VSS sources. The carry side starts with an n_ci drain and ends on a VSS source, which the sum side shares. FAI_X2's generator source takes its transistor widths from one table (``SIZES``), and the sizing sweep draws each of its points through the same ``draw`` function.
+
+A, B and CI are horizontal Metal1 buses between the diffusions that contact every gate of their net. Over the carry stage the 1.20 um CI NMOS and 1.60 um PMOS leave room for gate contact centres between 1.92 and 2.74 um only, so the buses run at 1.96, 2.30 and 2.64 um there and step up to the signal tracks at 2.10, 2.52 and 2.94 um, B first and CI last, each at least 0.34 um after the bus above it. The buses span both stages, so no Metal1 strap can join the N and P drains of CON or SN inside them. In FA_X2 the N drain reaches the CO inverter's gate from below and the P drain reaches it from above, and the gate poly, widened between the two contacts, joins them. The S inverter's gate joins the SN drains in the same way. This puts about six squares of gate poly and two gate contacts between the N and P drains of CON and of SN, which an extraction without resistance leaves out. In FAI_X2, Metal1 straps just beyond the ends of the diffusion join CON at the left and SN at the right, and the n_ci drains are bridged over the partners' VSS sources at 0.99 um and the p_ci drains over their VDD sources at 3.49 um. Neither cell has Metal2.
+
+Every contacted source and drain of every cell holds as many contacts as the kit's Cont rules and the cell's own wiring allow. ``dp12t/contacts.py`` adds them in ``layout/generate.py`` after the cell is drawn, in a column at the 0.34 um contact pitch from the contact that the drawing placed, covered by a Metal1 bar that keeps the kit's Metal1 space to every other shape. A tie under a rail keeps its contacts on site edges, because the rows above and below share the tie band and may be shifted by any number of sites. ``generate.py`` prints each cell's count, before and after, and what the Cont rules alone would allow where no wire crossed.
 
 The PMOS of both cells end at 4.56 um, the top of the template's band, because the 1.60 um carry PMOS needs the whole band. The lclayout cells end theirs at 4.54 um, and the two abut cleanly.
 

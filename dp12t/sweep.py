@@ -390,7 +390,7 @@ def main(argv=None):
         unknown = [name for name in netlists if name not in points]
         if unknown:
             raise SweepError(f"--netlist: no point {unknown[0]} in the grid")
-        folder = Path(options.output) / corner.name
+        folder = Path(options.output).resolve() / corner.name
         folder.mkdir(parents=True, exist_ok=True)
         kits = kit_netlists(folder)
 
