@@ -21,7 +21,7 @@ LOGIC := FA_X2 FAI_X2 MUX2_X4 EINV_X4 INV_X4
 RCX := $(LOGIC:%=build/rcx/%.spice)
 BLOCK := build/block/dp12t_block
 
-.PHONY: all venv views extracted models rcx block test unit proof drive gate-level signoff update-views clean
+.PHONY: all venv views extracted models rcx block test unit proof drive gate-level signoff sweep update-views clean
 .DELETE_ON_ERROR:
 
 all: views models
@@ -109,6 +109,10 @@ proof: extracted
 # output stages against the drive in each cell's name
 drive: $(VENV)/.installed
 	PYTHONPATH=. $(PYTHON) -m dp12t.drive $(CELLS)
+
+# FAI_X2 sizing sweep on the schematic with the wiring estimate, at tt; not part of make test
+sweep: views $(VENV)/.installed
+	PYTHONPATH=. $(PYTHON) -m dp12t.sweep --corner tt --output build/sweep/schematic
 
 # block netlist and routed netlist against the behavioural model, with the committed models' path delays
 gate-level: $(BLOCK).v

@@ -51,6 +51,10 @@ class SweepError(Exception):
     pass
 
 
+class Undrawn(Exception):
+    pass
+
+
 @dataclass(frozen=True)
 class Point:
     """Widths in nm, NMOS then PMOS, of the device groups that the sweep varies."""
@@ -220,9 +224,25 @@ def extract(point, folder):
         raise SweepError(f"{tap} is missing: run make views")
     shutil.copy(tap, folder / "TAP.gds")
     shutil.copy(ROOT / "cells" / "TAP.cdl", folder / "TAP.cdl")
+    shutil.copy(ROOT / "lef" / "TAP.lef", folder / "TAP.lef")
+    done = subprocess.run([sys.executable, "-m", "dp12t.lef", "--cell", "FAI_X2", str(folder / "FAI_X2.gds"),
+                           str(folder / "FAI_X2.lef")], cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT)),
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise SweepError(f"{point.name}: the LEF writer exited {done.returncode}: {done.stdout.strip()[-200:]}")
     config = folder / "extract.toml"
     config.write_text('kind = "cells"\nkit = "ihp-sg13g2"\n[library]\ncells = ["FAI_X2", "TAP"]\n'
-                      f'layout = "{folder}/{{cell}}.gds"\nschematic = "{folder}/{{cell}}.cdl"\ntap = "TAP"\n')
+                      f'layout = "{folder}/{{cell}}.gds"\nschematic = "{folder}/{{cell}}.cdl"\ntap = "TAP"\n'
+                      f'lef = ["{folder}/{{cell}}.lef", "{ROOT}/lef/dp12t_site.lef"]\n')
+
+    # draw only what the kit's DRC passes
+    done = subprocess.run(["signoff", "run", str(config), "--only", "drc", "-v", "--out", str(folder / "drc")],
+                          cwd=ROOT, capture_output=True, text=True)
+    failures = [line.strip() for line in done.stdout.splitlines() if line.strip().startswith("fail FAI_X2")]
+    if failures:
+        raise Undrawn(f"drc: {failures[0]}")
+    if "SIGNOFF PARTIAL" not in done.stdout:
+        raise SweepError(f"{point.name}: signoff drc gave no verdict: {(done.stdout + done.stderr).strip()[-200:]}")
     done = subprocess.run(["signoff", "extract", str(config), "FAI_X2", "-j", "1", "--out", str(folder / "extract"),
                            "--to", str(folder / "extracted")], cwd=ROOT, capture_output=True, text=True)
     netlist = folder / "extracted" / "FAI_X2.spice"
@@ -248,7 +268,10 @@ def run_point(point, corner, netlist, kits, folder):
     if min(con_down, con_up) < CON_FLOOR - 1e-9:
         return row | {"skipped": f"CON X{min(con_down, con_up):.3f} is below X{CON_FLOOR:.3f}"}
     if netlist == "extract":
-        netlist = extract(point, folder)
+        try:
+            netlist = extract(point, folder)
+        except Undrawn as error:
+            return row | {"skipped": str(error)}
     elif netlist is None:
         netlist = folder / "FAI_X2.spice"
         netlist.write_text(schematic(point, parasitics=True))
@@ -299,7 +322,7 @@ def grid():
                          sum_ci=0.67))
     for generate, generate_p in ((0.5, 0.33), (0.6, 0.33), (0.4, 0.33), (0.5, 0.25), (0.7, 0.33), (0.8, 0.33),
                                  (0.6, 0.25), (0.7, 0.25), (0.6, 0.6), (0.7, 0.7), (0.8, 0.8), (0.6, 0.47),
-                                 (0.7, 0.47), (0.8, 0.47), (0.9, 0.47), (1.0, 0.47), (1.13, 0.47)):
+                                 (0.7, 0.47), (0.8, 0.47), (0.9, 0.47), (1.0, 0.47)):
         points.append(scaled(f"p2.27_g{generate:g}_gp{generate_p:g}_s0.67", partner=2.267, partner_p=2.0,
                              generate=generate, generate_p=generate_p, sum_con=0.67, sum_ci=0.67))
     points.append(scaled("p2_g0.5_scon0.6_sci0.75", partner=2.0, generate=0.5, sum_con=0.6, sum_ci=0.75))

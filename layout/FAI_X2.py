@@ -34,6 +34,7 @@ SUM_BUS = {"CI": 2100, "A": 2520, "B": 2940}
 # Place the output straps 85 nm beyond the end junctions, the least that keeps
 # M1.b to the end gates' contact pads.
 OUTPUT_STRAP = 85
+CI_CONTACT_SHIFT = 10
 DIFFUSION_MARGIN = t.DIFFUSION_TO_SIDE
 
 
@@ -197,7 +198,8 @@ def draw(layout, sizes=None):
     for index in range(c):
         net = row.gates[index].net
         drawing.poly_contact(cell, g(index), CARRY_BUS[net], along="y" if index == 0 else "x")
-    drawing.poly_contact(cell, g(c), CARRY_BUS["CI"])
+    # Shift the CI contact right, clear of the corner of a full-band partner finger (Gat.d, Cnt.e).
+    drawing.poly_contact(cell, g(c) + CI_CONTACT_SHIFT, CARRY_BUS["CI"])
     drawing.poly_contact(cell, g(c + 1), CARRY_BUS["A"])
     drawing.poly_contact(cell, g(c + 2), CARRY_BUS["B"], along=None)
 
