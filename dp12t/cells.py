@@ -61,8 +61,8 @@ CELLS = {
             functions={"CON": f"!({MAJORITY})", "SN": "!(A^B^CI)"},
             drive=2,
             paths={"CON": {
-                "CI path": ("A^B", 0.811, 0.714),
-                "generate pair": ("(A&B&!CI)|(!A&!B&CI)", 0.811, 0.714),
+                "CI path": ("A^B", 1.125, 0.952),
+                "generate pair": ("(A&B&!CI)|(!A&!B&CI)", 0.811, 0.335),
             }},
             floor={"CON": STAGE_FLOOR, "SN": STAGE_FLOOR},
             held={"SN": {"CON": FAI_CON_LOAD}},

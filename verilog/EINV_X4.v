@@ -12,8 +12,8 @@ module EINV_X4 (A, EN, ZN);
   notif1 (ZN, A, EN);
 
   specify
-    (A => ZN) = (0.196, 0.171);
-    (EN => ZN) = (0.259, 0.162, 0.022, 0.259, 0.198, 0.162);
+    (A => ZN) = (0.197, 0.171);
+    (EN => ZN) = (0.261, 0.163, 0.022, 0.261, 0.199, 0.163);
   endspecify
 endmodule
 `endcelldefine

@@ -12,9 +12,9 @@ module MUX2_X4 (D0, D1, S, X);
   assign X = ((S & D1) | (~S & D0));
 
   specify
-    (D0 => X) = (0.311, 0.339);
-    (D1 => X) = (0.312, 0.341);
-    (S => X) = (0.302, 0.334);
+    (D0 => X) = (0.315, 0.344);
+    (D1 => X) = (0.316, 0.346);
+    (S => X) = (0.308, 0.341);
   endspecify
 endmodule
 `endcelldefine

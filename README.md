@@ -69,7 +69,7 @@ The characteriser prints the ngspice time of each cell and corner and its total 
 |---|---|
 | `arcs` compares each table with ngspice but passed an unconditioned table that held the fastest side state | `test_unconditioned_arc_is_the_slowest_state` on the characteriser's merge, and `test_committed_unconditioned_tables_are_the_slowest_state` on both committed Liberty files, which require each unconditioned table to be the greatest of its side states at every point |
 | `arcs` allows a factor of 1.35 on pin capacitance, so rise and fall capacitance exchanged pass it | `test_einv_x4_en_capacitance_against_second_simulation` compares EINV_X4 EN's rise and fall capacitance at tt with a deck written apart from the characteriser, within 3 %, where the two edges differ by 8 % |
-| `lvs` passes a cell whose schematic and layout lost the same finger, and no check ties a drive name to its output stage | `python -m dp12t.drive` takes each output's weakest pull-down and pull-up over every input state from the CDL, in units of the kit's `_1` inverter, and requires the drive in the cell table within 5 %. The CDL's `.SUBCKT` line must hold exactly the cell table's pins and the rails. The cell table can instead hold an output to the strengths of single paths or to a floor. A path's strength is its weakest over the input states that its condition selects, and in each of those states no other chain of devices may join the output to the rail. It must lie within 5 % of the table. A floor is a strength that the output's weakest state must reach. FAI_X2's CON is held to its CI path, CI in series with A or B where A and B differ, and to its generate pair, A and B in series where CI's device is off. Its SN must reach X0.333 on the pull-down and the pull-up, because a weaker SN needs more than the characteriser's settle window at ss and 600 fF. The X2 of its name still scales its table loads |
+| `lvs` passes a cell whose schematic and layout lost the same finger, and no check ties a drive name to its output stage | `python -m dp12t.drive` takes each output's weakest pull-down and pull-up over every input state from the CDL, in units of the kit's `_1` inverter, and requires the drive in the cell table within 5 %. The CDL's `.SUBCKT` line must hold exactly the cell table's pins and the rails. The cell table can instead hold an output to the strengths of single paths or to a floor. A path's strength is its weakest over the input states that its condition selects, and in each of those states no other chain of devices may join the output to the rail. It must lie within 5 % of the table. A floor is a strength that the output's weakest state must reach. FAI_X2's CON is held to its CI path, CI in series with A or B where A and B differ, and to its generate pair, A and B in series where CI's device is off. Its CON and SN must each reach X0.333 on the pull-down and the pull-up, because a weaker stage needs more than the characteriser's settle window at ss and 600 fF. The X2 of its name still scales its table loads |
 | `arcs` compares only the rise-plus-fall energy and leakage within a factor of 1.35, and does not simulate disable arcs | INV_X4's energy and leakage are compared with second simulations within 3 %, and EINV_X4's disable time within 3 % or 2 ps, in `tests/test_characterise_figures.py` |
 | `pex` cannot extract a tapless logic cell with wire resistance (row `tool:pex:rc`) | `dp12t.rcx` extracts the logic cells with wire resistance, and `tests/test_rc_against_liberty.py` holds the tt Liberty within 5 % or 2 ps of the rc netlist at one point of FA_X2 CI to CO and INV_X4 A to Y |
 | `arcs` loads CON with SN's table load, so it cannot judge SN's tables, which are taken with CON at 15 fF (row `dp12t:arcs:FAI_X2/*-SN*`) | `tests/test_fai_sum_load.py` simulates CI to SN with CON at 15 fF at two table points within 3 %, and compares one sum delay of a three-bit ripple with OpenSTA within 5 % or 2 ps |
