@@ -22,6 +22,11 @@ BENCHES = {
     "fai_ci_load": ROOT / "benches" / "fai_ci_load.sp",
 }
 KIT_CELLS = ["sg13g2_a21oi_1", "sg13g2_o21ai_1", "sg13g2_xor2_1", "sg13g2_inv_1", "sg13g2_inv_2"]
+RIPPLE_VERILOG = ROOT / "benches" / "ripple16.v"
+KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
+KIT_CORNERS = {"tt": "typ_1p20V_25C", "ss": "slow_1p08V_125C"}
+# 20-80 % of the 50 ps launch ramp of benches/ripple16.sp
+LAUNCH_SLEW_NS = 0.03
 LIMITS = ROOT / "signoff" / "dp12t.limits.toml"
 
 # one finger of each band holds at most this width, nm
@@ -252,7 +257,59 @@ def extract(point, folder):
     return netlist
 
 
-def run_point(point, corner, netlist, kits, folder):
+def path_times(report, pins):
+    """The arrival time in ns at each of the pins on one OpenSTA path report."""
+    times = {}
+    for pin in pins:
+        found = re.findall(rf"^\s*-?[\d.]+\s+(-?[\d.]+)\s+[v^]\s+{re.escape(pin)}\s", report, re.M)
+        if len(found) != 1:
+            raise SweepError(f"OpenSTA's path report names {pin} {len(found)} times where once was expected")
+        times[pin] = float(found[0])
+    return times
+
+
+def sta_ripple(point, corner, netlist, folder):
+    """OpenSTA's A0 to last sum delay of the 16-bit ripple, the worse edge, on the point's own Liberty."""
+    lef = folder / "FAI_X2.lef"
+    if not lef.is_file():
+        raise SweepError(f"{point.name}: no {lef} to characterise with")
+    done = subprocess.run([sys.executable, "-m", "dp12t.characterise", "FAI_X2", "--corners", corner.name,
+                           "--netlist", str(netlist.parent / "{cell}.spice"), "--lef", str(folder / "{cell}.lef"),
+                           "--output", str(folder / "lib"), "--workers", "1"],
+                          cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT)), capture_output=True, text=True)
+    liberty = folder / "lib" / f"{corner.library}.lib"
+    if done.returncode != 0 or not liberty.is_file():
+        raise SweepError(f"{point.name}: the characteriser exited {done.returncode}: {done.stdout.strip()[-200:]}")
+    return time_ripple(liberty, corner, folder)
+
+
+def time_ripple(liberty, corner, folder):
+    """OpenSTA's launch to last sum delay of benches/ripple16.v in ps, the worse edge of A0."""
+    # Read the kit's Liberty without its capacitance ranges, whose top OpenSTA takes on a max path.
+    kit = ngspice.kit_folder().parents[1] / KIT_LIBERTY.format(corner=KIT_CORNERS[corner.name])
+    if not kit.is_file():
+        raise SweepError(f"no kit Liberty {kit}")
+    nominal = folder / "kit.lib"
+    nominal.write_text("".join(line for line in kit.read_text().splitlines(keepends=True)
+                               if "capacitance_range" not in line))
+    script = [f"read_liberty {nominal}", f"read_liberty {liberty}", f"read_verilog {RIPPLE_VERILOG}",
+              "link_design ripple16", "set_case_analysis 1 [get_ports high]", "set_case_analysis 0 [get_ports low]",
+              f"set_input_transition {LAUNCH_SLEW_NS} [get_ports a0_in]"]
+    delays = []
+    for edge in ("rise", "fall"):
+        (folder / f"sta_{edge}.tcl").write_text("\n".join(script + [
+            f"report_checks -unconstrained -{edge}_from [get_ports a0_in] -through [get_pins bit15/SN] -to [get_ports sum_load15] -digits 5", ""]))
+        done = subprocess.run(["sta", "-no_init", "-exit", f"sta_{edge}.tcl"], cwd=folder, capture_output=True,
+                              text=True)
+        (folder / f"sta_{edge}.log").write_text(done.stdout + done.stderr)
+        if done.returncode != 0:
+            raise SweepError(f"OpenSTA exited {done.returncode}; see {folder / f'sta_{edge}.log'}")
+        times = path_times(done.stdout, ["launch/Y", "bit15/SN"])
+        delays.append((times["bit15/SN"] - times["launch/Y"]) * 1e3)
+    return max(delays)
+
+
+def run_point(point, corner, netlist, kits, folder, sta=False):
     """SN's strength and, where it holds the floor, the benches' figures."""
     folder.mkdir(parents=True, exist_ok=True)
     down, up = strengths(point, folder, "SN")
@@ -275,7 +332,10 @@ def run_point(point, corner, netlist, kits, folder):
     elif netlist is None:
         netlist = folder / "FAI_X2.spice"
         netlist.write_text(schematic(point, parasitics=True))
-    return row | simulate(point, corner, netlist, kits, folder)
+    row |= simulate(point, corner, netlist, kits, folder)
+    if sta:
+        row["ripple16_sta_ps"] = sta_ripple(point, corner, netlist, folder)
+    return row
 
 
 def scaled(name, partner=1.0, generate=1.0, ci=1.0, sum_con=1.0, sum_ci=1.0, partner_p=None, generate_p=None,
@@ -322,7 +382,8 @@ def grid():
                          sum_ci=0.67))
     for generate, generate_p in ((0.5, 0.33), (0.6, 0.33), (0.4, 0.33), (0.5, 0.25), (0.7, 0.33), (0.8, 0.33),
                                  (0.6, 0.25), (0.7, 0.25), (0.6, 0.6), (0.7, 0.7), (0.8, 0.8), (0.6, 0.47),
-                                 (0.7, 0.47), (0.8, 0.47), (0.9, 0.47), (1.0, 0.47)):
+                                 (0.7, 0.47), (0.8, 0.47), (0.9, 0.47), (1.0, 0.47), (1.0, 0.75),
+                                 (1.0, 0.9), (0.9, 0.9), (1.0, 1.0)):
         points.append(scaled(f"p2.27_g{generate:g}_gp{generate_p:g}_s0.67", partner=2.267, partner_p=2.0,
                              generate=generate, generate_p=generate_p, sum_con=0.67, sum_ci=0.67))
     points.append(scaled("p2_g0.5_scon0.6_sci0.75", partner=2.0, generate=0.5, sum_con=0.6, sum_ci=0.75))
@@ -330,9 +391,9 @@ def grid():
     return points
 
 
-COLUMNS = ["point", "ci", "partner", "generate", "sum_con", "sum_ci", "columns", "sites", "area_um2", "con_down", "con_up", "sn_down", "sn_up", "bit_ps",
-           "kit_bit_ps", "ratio", "ci_ff", "con_rise_ps", "con_fall_ps", "ci_sn_ps", "a_con_rise_ps", "a_con_fall_ps",
-           "ripple16_ps", "skipped"]
+COLUMNS = ["point", "ci", "partner", "generate", "sum_con", "sum_ci", "columns", "sites", "area_um2", "con_down",
+           "con_up", "sn_down", "sn_up", "bit_ps", "kit_bit_ps", "ratio", "ci_ff", "con_rise_ps", "con_fall_ps", "ci_sn_ps", "a_con_rise_ps", "a_con_fall_ps",
+           "ripple16_ps", "ripple16_sta_ps", "skipped"]
 
 
 # the binding row's limit, and the share of the 16-bit path that the smaller cell may give up
@@ -342,16 +403,23 @@ SMALL_SITES = 15
 
 
 def choose(rows):
-    """The point with the shortest 16-bit ripple among those meeting the ratio, or a point of at most 15
-    sites whose ripple is within 3 % of it; None where no point meets the ratio."""
+    """The point whose 16-bit ripple is shortest among those meeting the ratio, or a point of at most 15 sites
+    whose ripple is within 3 % of it; None where no point meets the ratio. Where points were timed in OpenSTA
+    as well, only those count, each by the longer of its simulated and OpenSTA paths."""
     meeting = [row for row in rows if "ratio" in row and row["ratio"] <= RATIO_LIMIT]
-    if not meeting:
+    timed = [row for row in meeting if "ripple16_sta_ps" in row]
+
+    def path(row):
+        return max(row["ripple16_ps"], row["ripple16_sta_ps"]) if timed else row["ripple16_ps"]
+
+    candidates = timed or meeting
+    if not candidates:
         return None
-    fastest = min(meeting, key=lambda row: (row["ripple16_ps"], row["point"]))
-    small = [row for row in meeting if row.get("sites", math.inf) <= SMALL_SITES
-             and row["ripple16_ps"] <= fastest["ripple16_ps"] * (1 + SMALLER_SHARE)]
+    fastest = min(candidates, key=lambda row: (path(row), row["point"]))
+    small = [row for row in candidates if row.get("sites", math.inf) <= SMALL_SITES
+             and path(row) <= path(fastest) * (1 + SMALLER_SHARE)]
     if fastest.get("sites", math.inf) > SMALL_SITES and small:
-        return min(small, key=lambda row: (row["ripple16_ps"], row["point"]))
+        return min(small, key=lambda row: (path(row), row["point"]))
     return fastest
 
 
@@ -393,6 +461,7 @@ def main(argv=None):
     parser.add_argument("--points", nargs="*", help="points of the grid to run (default all)")
     parser.add_argument("--netlist", action="append", default=[], help="POINT=PATH: an extracted netlist for a point")
     parser.add_argument("--extract", nargs="*", default=[], help="points to draw and extract")
+    parser.add_argument("--sta", nargs="*", default=[], help="extracted points to characterise and time in OpenSTA")
     options = parser.parse_args(argv)
     try:
         if options.workers < 1:
@@ -410,6 +479,9 @@ def main(argv=None):
         if repeated:
             raise SweepError(f"--points: {repeated[0]} is named twice")
         netlists = parse_netlists(options.netlist) | {name: "extract" for name in options.extract}
+        unknown = [name for name in options.sta if name not in options.extract]
+        if unknown:
+            raise SweepError(f"--sta: {unknown[0]} is not a point of --extract")
         unknown = [name for name in netlists if name not in points]
         if unknown:
             raise SweepError(f"--netlist: no point {unknown[0]} in the grid")
@@ -420,8 +492,8 @@ def main(argv=None):
         # run the points, one ngspice thread each
         rows = {}
         with concurrent.futures.ThreadPoolExecutor(options.workers) as pool:
-            futures = {pool.submit(run_point, points[name], corner, netlists.get(name), kits, folder / name): name
-                       for name in chosen}
+            futures = {pool.submit(run_point, points[name], corner, netlists.get(name), kits, folder / name,
+                                   name in options.sta): name for name in chosen}
             for future in concurrent.futures.as_completed(futures):
                 name = futures[future]
                 row = future.result()

@@ -101,7 +101,8 @@ def test_grid_points_are_named_once_and_drawn_within_16_sites():
 @pytest.mark.parametrize("arguments, says", [(["--workers", "0"], "--workers 0: give at least 1"),
                                              (["--corner", "nokit"], "--corner nokit: the limits name"),
                                              (["--points", "nokit"], "--points: no point nokit"),
-                                             (["--points", "today", "today"], "--points: today is named twice")])
+                                             (["--points", "today", "today"], "--points: today is named twice"),
+                                             (["--sta", "today"], "--sta: today is not a point of --extract")])
 def test_bad_arguments_fail_in_one_line(tmp_path, arguments, says):
     done = subprocess.run([sys.executable, "-m", "dp12t.sweep", "--output", str(tmp_path / "out"), *arguments],
                           cwd=ROOT, capture_output=True, text=True)
@@ -115,3 +116,44 @@ def test_choose_takes_a_given_netlist_as_no_small_cell():
     print("check: a point extracted from another drawing has no sites and never counts as the smaller cell")
     rows = [row("large", 0.70, 1000.0, 16), {"point": "given", "ratio": 0.80, "ripple16_ps": 1010.0}]
     assert sweep.choose(rows)["point"] == "large"
+
+
+def timed(point, ratio, ripple, sta, sites=16):
+    return row(point, ratio, ripple, sites) | {"ripple16_sta_ps": sta}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_choose_takes_the_longer_of_simulation_and_opensta_in_both_orders(order):
+    rows = [timed("quick_in_spice", 0.75, 1300.0, 1750.0), timed("balanced", 0.78, 1360.0, 1480.0)]
+    rows = rows if order == 0 else rows[::-1]
+    print(f"check: 1300 ps simulated but 1750 ps in OpenSTA loses to 1360 and 1480 ps, order {order}")
+    assert sweep.choose(rows)["point"] == "balanced"
+
+
+def test_choose_counts_only_timed_points_once_any_is_timed():
+    print("check: a point without an OpenSTA figure does not compete with timed points")
+    rows = [row("untimed", 0.70, 1000.0, 16), timed("timed", 0.78, 1360.0, 1480.0)]
+    assert sweep.choose(rows)["point"] == "timed"
+
+
+STA_REPORT = """Startpoint: a0_in (input port)
+     Delay       Time   Description
+   0.00000    0.00000 ^ a0_in (in)
+   0.04063    0.04063 v launch/Y (sg13g2_inv_2)
+   0.07437    0.11499 ^ bit0/CON (FAI_X2)
+   0.20000    1.51500 ^ bit15/SN (FAI_X2)
+              1.51500   data arrival time
+"""
+
+
+def test_sta_path_read():
+    print("check: the arrival times at the launch and at the last sum are read from the path report")
+    assert sweep.path_times(STA_REPORT, ["launch/Y", "bit15/SN"]) == {"launch/Y": 0.04063, "bit15/SN": 1.515}
+
+
+@pytest.mark.parametrize("report, says", [("No paths found.\n", "names launch/Y 0 times"),
+                                          (STA_REPORT + STA_REPORT, "names launch/Y 2 times")])
+def test_bad_sta_report_fails(report, says):
+    print(f"check: a report that {says} fails")
+    with pytest.raises(sweep.SweepError, match=says):
+        sweep.path_times(report, ["launch/Y", "bit15/SN"])
