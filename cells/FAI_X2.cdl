@@ -1,6 +1,7 @@
 * FAI_X2 mirror full adder, inverted outputs, sized for the carry chain
 .SUBCKT FAI_X2 A B CI CON SN VDD VSS
-* carry pull-down: the CI device, partners of two fingers each, the generate pair; its PMOS at the X0.333 floor
+* CI device, partners of two fingers each, generate pair; sum CON and parallel CI devices at two thirds
+* carry pull-down
 MN1 CON CI n_ci VSS sg13_lv_nmos W=1.2u L=0.13u
 MN2a n_ci A VSS VSS sg13_lv_nmos W=1.36u L=0.13u
 MN2b n_ci A VSS VSS sg13_lv_nmos W=1.36u L=0.13u
@@ -16,7 +17,7 @@ MP3a p_ci B VDD VDD sg13_lv_pmos W=1.6u L=0.13u
 MP3b p_ci B VDD VDD sg13_lv_pmos W=1.6u L=0.13u
 MP4 CON A p_ab VDD sg13_lv_pmos W=0.75u L=0.13u
 MP5 p_ab B VDD VDD sg13_lv_pmos W=0.75u L=0.13u
-* sum pull-down: the CON and parallel CI devices at two thirds, the series triple at the X0.333 floor
+* sum pull-down
 MN6 SN CON n_con VSS sg13_lv_nmos W=0.5u L=0.13u
 MN7 n_con A VSS VSS sg13_lv_nmos W=0.74u L=0.13u
 MN8 n_con B VSS VSS sg13_lv_nmos W=0.74u L=0.13u

@@ -36,7 +36,7 @@ The plan was reviewed before any design work. Each finding below keeps the numbe
      - FAI_X2 sized to FA_X2's output strength was larger than two kit adders.
      - high
      - FAI_X2 has FA_X2's stage sizes without the output inverters.
-     - FAI_X2 keeps FA_X2's stage sizes (cells/FAI_X2.cdl) at 15 sites and 36.288 um2, the ``FAI_X2.area_um2`` figure of ``signoff run``. The ripple adder's area follows in step 8.
+     - FAI_X2 kept FA_X2's stage sizes at 15 sites and 36.288 um2 until it was sized for the carry chain (findings 20 and 21). It is now 16 sites and 38.707 um2, the ``FAI_X2.area_um2`` figure of ``signoff run``, still below the kit's 50.803 um2 adder. The ripple adder's area follows in step 8.
    * - 6
      - The block configuration could not replace the platform's site and tie cells.
      - high
@@ -92,6 +92,16 @@ The plan was reviewed before any design work. Each finding below keeps the numbe
      - medium
      - Two entries on one patch, ``tests/faults/mux2_s_d0_swap.patch``. The LVS entry's build remakes MUX2_X4's GDS only. The gate-level entry's build writes MUX2_X4's Verilog model from the patched cell table and the committed tt Liberty, and its command is the gate-level test, which has no dependency on the models step.
      - The ``faults`` check of ``signoff run``: ``mux2_s_d0_swap_lvs`` is caught by ``lvs:MUX2_X4`` and ``mux2_s_d0_swap_gate_level`` by the line ``gate-level: MISMATCH`` of ``block/gate_level.sh``, in the run at commit 2ea6551.
+   * - 20
+     - The wider FAI_X2 points of the plan do not fit 15 sites. Partners at 1.5 and 2 times the first sizes (1.8 and 2.4 um NMOS, 2.4 and 3.2 um PMOS) pass the 1.36 and 1.60 um diffusion bands, so each takes two fingers, 14 gate columns, and the sweep that proposed them never drew a point.
+     - medium
+     - ``python -m dp12t.sweep`` takes the sites of every point from FAI_X2's own generator source, draws each point that it extracts, runs the kit's DRC deck on it and lists a point that fails as not drawn. FAI_X2 is one strip of 14 gates, 16 sites and 38.707 um2. With partners of one finger it would be 12 gates and 14 sites, but no such point met the ratio of 0.85.
+     - The sweep's tables in doc/carry.rst, with the sites of every point, from the runs at commit 03fad3b, and the ``carry_chain`` rows of ``signoff run`` at commit {FINAL}, ratio {RATIO_TT} at tt and {RATIO_SS} at ss.
+   * - 21
+     - A sum stage halved again cannot be characterised. CON and CI sum devices of 0.185/0.28 um bring SN's weakest state from X0.333 to X0.125, which needs about 92 ns to settle at ss and 600 fF against the characteriser's 62.4 ns window, and CI to SN at 20 fF would double unseen.
+     - high
+     - SN and CON keep X0.333 or stronger on the pull-down and the pull-up. CON is held as well because the generate pair alone drives it where A equals B, and the sweep's generate PMOS of 0.53 and 0.40 um took CON to X0.237 and X0.179. ``python -m dp12t.drive`` checks both floors on the CDL, the sweep lists a point below a floor as not run, and ``carry_chain`` prints CI to SN of bit 4.
+     - ``python -m dp12t.drive`` in ``make test`` (FAI_X2 CON X0.810 and X0.643, SN X0.333 and X0.333), every FAI_X2 run at ss and 600 fF settling in its window in the characterisation of ``.ci/run``, and the ``ci_sn_rise_ps`` and ``ci_sn_fall_ps`` lines of ``carry_chain`` in ``signoff run`` at commit {FINAL}.
    * - 24
      - The characterisation budget is full before the synthesis step. 51 ngspice runs a corner become about 80 with the core cells, and signoff's ``arcs`` re-simulates about 144 ``when`` groups a corner against 61, while the time of ``signoff run`` was recorded nowhere.
      - medium

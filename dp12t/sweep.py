@@ -275,7 +275,7 @@ def sta_ripple(point, corner, netlist, folder):
         raise SweepError(f"{point.name}: no {lef} to characterise with")
     done = subprocess.run([sys.executable, "-m", "dp12t.characterise", "FAI_X2", "--corners", corner.name,
                            "--netlist", str(netlist.parent / "{cell}.spice"), "--lef", str(folder / "{cell}.lef"),
-                           "--output", str(folder / "lib"), "--workers", "1"],
+                           "--output", str(folder / "lib"), "--runs", str(folder / "runs"), "--workers", "1"],
                           cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT)), capture_output=True, text=True)
     liberty = folder / "lib" / f"{corner.library}.lib"
     if done.returncode != 0 or not liberty.is_file():

@@ -1,5 +1,6 @@
 # Checks of the block flow
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -111,13 +112,23 @@ def faulty_liberty(tmp_path, old, new):
     return path
 
 
+def inv_x4_cell_rise_number(text):
+    """A number of INV_X4's cell_rise table that occurs once in the Liberty file."""
+    cell = text[text.index("cell (INV_X4)"):]
+    table = cell[cell.index("cell_rise"):]
+    values = table[table.index("values"):table.index(");")]
+    numbers = re.findall(r"\d+\.\d+", values)
+    once = [number for number in numbers if text.count(number) == 1]
+    assert once, "no number of INV_X4's cell_rise occurs once in the Liberty file"
+    return once[0]
+
+
 def test_garbled_liberty_number_stops_the_flow(tmp_path):
-    print("check: 0.20x6138 in the INV_X4 cell_rise stops the flow before read_liberty")
     text = LIBERTY.read_text()
-    before = text[text.index("cell (INV_X4)"):text.index("0.206138")]
-    tables = ["cell_fall", "rise_transition", "fall_transition"]
-    assert before.rfind("cell_rise") > max(before.rfind(table) for table in tables)
-    liberty = faulty_liberty(tmp_path, "0.206138", "0.20x6138")
+    number = inv_x4_cell_rise_number(text)
+    garbled = number[:3] + "x" + number[3:]
+    print(f"check: {garbled} in place of {number} in the INV_X4 cell_rise stops the flow before read_liberty")
+    liberty = faulty_liberty(tmp_path, number, garbled)
     code, output, out = flow(tmp_path, BLOCK_LIB=str(liberty))
     assert_stopped(code, output, out, f"liberty: FAILED: {liberty}")
     assert "block: reading" not in output

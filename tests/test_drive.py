@@ -256,14 +256,15 @@ def test_fai_x2_paths_by_hand(tmp_path):
 
 
 def test_fai_x2_lines():
-    print("check: the command prints one line for each path and edge of FAI_X2 and holds neither output to X2")
+    print("check: the command prints one line for each path, floor and edge of FAI_X2 and holds neither output to X2")
     done = command("FAI_X2")
     assert done.returncode == 0
     wanted = [f"drive FAI_X2 CON: {name} {kind} X{{number}} against X{recorded:g}: ok"
               for name, (_, *records) in FAI.paths["CON"].items() for kind, recorded in zip(drive.KINDS, records)]
-    wanted += [f"drive FAI_X2 SN: {kind} X{{number}}, at least X{FAI.floor['SN']:g}: ok" for kind in drive.KINDS]
+    wanted += [f"drive FAI_X2 {output}: {kind} X{{number}}, at least X{FAI.floor[output]:g}: ok"
+               for output in ("CON", "SN") for kind in drive.KINDS]
     lines = done.stdout.splitlines()
-    assert len(lines) == len(wanted) == 6
+    assert len(lines) == len(wanted) == 8
     for line, pattern in zip(lines, wanted):
         assert re.fullmatch(re.escape(pattern).replace(re.escape("{number}"), r"\d+\.\d{3}"), line)
 

@@ -1,4 +1,5 @@
 # FAI_X2 sizing sweep
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -157,3 +158,64 @@ def test_bad_sta_report_fails(report, says):
     print(f"check: a report that {says} fails")
     with pytest.raises(sweep.SweepError, match=says):
         sweep.path_times(report, ["launch/Y", "bit15/SN"])
+
+
+# the committed extracted table against second methods
+
+TABLE = ROOT / "doc" / "sweep" / "extracted_tt.csv"
+LIBERTY = ROOT / "lib" / "dp12t_tt_1p20V_25C.lib"
+
+
+def committed_rows():
+    assert TABLE.is_file(), f"{TABLE} is missing"
+    lines = TABLE.read_text().splitlines()
+    header = lines[0].split(",")
+    return [dict(zip(header, line.split(","))) for line in lines[1:]]
+
+
+def drawn_row():
+    """The committed row of the point that layout/FAI_X2.py draws."""
+    sizes = sweep.layout_source().SIZES
+
+    def text(group):
+        return sweep.cell_text(tuple(sizes[group]))
+
+    found = [row for row in committed_rows() if all(row[group] == text(group)
+                                                     for group in ("ci", "partner", "generate", "sum_con", "sum_ci"))]
+    assert len(found) == 1, f"{TABLE} holds {len(found)} rows at the drawn sizes"
+    return found[0]
+
+
+def test_drawn_point_is_the_chosen_one():
+    rows = []
+    for row in committed_rows():
+        if row["skipped"] or not row["ratio"]:
+            continue
+        entry = {"point": row["point"], "ratio": float(row["ratio"]), "ripple16_ps": float(row["ripple16_ps"])}
+        if row["sites"]:
+            entry["sites"] = int(row["sites"])
+        if row["ripple16_sta_ps"]:
+            entry["ripple16_sta_ps"] = float(row["ripple16_sta_ps"])
+        rows.append(entry)
+    print(f"check: the drawn sizes are the point that the rule takes from {len(rows)} rows of the committed table")
+    assert sweep.choose(rows)["point"] == drawn_row()["point"]
+
+
+def test_ripple_against_its_parts_by_hand():
+    row = drawn_row()
+    parts = max(float(row["a_con_rise_ps"]), float(row["a_con_fall_ps"])) + 14 * float(row["bit_ps"]) \
+        + float(row["ci_sn_ps"])
+    print(f"check: {row['point']}: A0 to CON0 with A equal to B, 14 bits of the chain and CI to SN give {parts:.0f} ps "
+          f"by hand against the simulated {float(row['ripple16_ps']):.0f} ps, within 10 %")
+    assert abs(parts / float(row["ripple16_ps"]) - 1) <= 0.10
+
+
+def test_ci_load_against_the_liberty():
+    row = drawn_row()
+    text = LIBERTY.read_text()
+    cell = text[text.index("cell (FAI_X2)"):]
+    pin = cell[cell.index("pin (CI)"):]
+    liberty = float(re.search(r"capacitance : ([\d.]+);", pin)[1]) * 1e3
+    print(f"check: {row['point']}: CI draws {float(row['ci_ff']):.2f} fF in the propagating chain and the tt Liberty "
+          f"gives {liberty:.2f} fF over every side state, within 15 %")
+    assert abs(float(row["ci_ff"]) / liberty - 1) <= 0.15

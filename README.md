@@ -36,16 +36,23 @@ The Python packages are pinned in `requirements.txt`. lclayout 0.0.18 runs with 
 
 The plan extracts every logic cell with wire resistance (`parasitics = "rc"`), but `signoff extract` refuses the resistance extraction of every dp12t logic cell. dp12t's cells are tapless, so the NWell under the PMOS devices touches nothing inside a cell. signoff's capacitance-only path names that well VDD, as the row's TAP will tie it, while its resistance path leaves the well as a net of its own and stops with "Magic changed the circuit: ... port VDD lacks 14 sg13_lv_pmos body". The configuration therefore keeps every cell capacitance-only, the kit's cells in the benches included, and the row `tool:pex:rc` in `signoff/pending` holds the item open.
 
-`python -m dp12t.rcx CELL` (`make rcx`) stands in. It runs Magic's resistance extraction on the cell's GDS itself, ties the NWell to VDD and the substrate to VSS, takes the capacitors from Magic's capacitance-only run of the same cell, and writes `build/rcx/CELL.spice`. It fails if the devices, their sizes and connections or the total capacitance differ from the capacitance-only run. Magic writes a coupling capacitor under 1 aF as 0, so both runs leave such capacitors out (`ext2spice cthresh 0.001`), and the reader refuses any resistor or capacitor that is not above zero. `tests/test_rc_against_liberty.py` simulates one table point of two arcs on both netlists and requires the committed tt Liberty, which comes from the capacitance-only netlists, to lie within the `arcs` check's bound (5 % or 2 ps) of the rc netlist too. At commit da8411d it printed:
+`python -m dp12t.rcx CELL` (`make rcx`) stands in. It runs Magic's resistance extraction on the cell's GDS itself, ties the NWell to VDD and the substrate to VSS, takes the capacitors from Magic's capacitance-only run of the same cell, and writes `build/rcx/CELL.spice`. It fails if the devices, their sizes and connections or the total capacitance differ from the capacitance-only run. Magic writes a coupling capacitor under 1 aF as 0, so both runs leave such capacitors out (`ext2spice cthresh 0.001`), and the reader refuses any resistor or capacitor that is not above zero. `tests/test_rc_against_liberty.py` simulates one table point of two arcs on both netlists and requires the committed tt Liberty, which comes from the capacitance-only netlists, to lie within the `arcs` check's bound (5 % or 2 ps) of the rc netlist too. At commit 03fad3b, with every wide source and drain filled with contacts, it printed:
 
 | Arc at tt, 96.6 ps input | Load | Liberty (c) | ngspice on c | ngspice on rc |
 |---|---|---|---|---|
-| FA_X2 CI to CO rise, A=1 B=0 | 20 fF | 133.94 ps | 133.90 ps | 135.30 ps |
-| FA_X2 CI to CO fall, A=1 B=0 | 20 fF | 167.93 ps | 167.95 ps | 170.32 ps |
-| INV_X4 A to Y rise | 40 fF | 76.38 ps | 76.37 ps | 77.13 ps |
-| INV_X4 A to Y fall | 40 fF | 71.06 ps | 71.20 ps | 72.02 ps |
+| FA_X2 CI to CO rise, A=1 B=0 | 20 fF | 135.73 ps | 135.68 ps | 136.85 ps |
+| FA_X2 CI to CO fall, A=1 B=0 | 20 fF | 170.30 ps | 170.33 ps | 171.86 ps |
+| INV_X4 A to Y rise | 40 fF | 76.56 ps | 76.54 ps | 77.01 ps |
+| INV_X4 A to Y fall | 40 fF | 71.24 ps | 71.34 ps | 72.08 ps |
 
-Wire resistance adds 1.0 to 1.4 % here. A hand estimate for INV_X4, 15 ohm of poly from A to the gates times their 10.9 fF and 9.6 ohm from the drains to Y times the load, gives 0.44 to 0.56 ps against the 0.76 to 0.82 ps simulated. The rest comes from the contacts to the rails, about 7 ohm on each, which weaken the drive. The characteriser, run on the rc netlists at commit 47b5edf, gave 77.15 and 71.88 ps for INV_X4 at the same point.
+Wire resistance adds 0.6 to 1.0 % here. Until commit 6355e29 every source and drain had one contact. The same test printed these INV_X4 figures at that commit, and the same point after the contacts were filled:
+
+| INV_X4 A to Y at tt, 96.6 ps input, 40 fF | ngspice on c | ngspice on rc | rc extraction of INV_X4 |
+|---|---|---|---|
+| one contact a node (6355e29), rise / fall | 76.37 / 71.20 ps | 77.13 / 72.02 ps | 10 diffusion contacts, 191 ohm and 1.965 fF in all |
+| contacts filled (03fad3b), rise / fall | 76.54 / 71.34 ps | 77.01 / 72.08 ps | 19 diffusion contacts, 127 ohm and 2.239 fF in all |
+
+The filled columns take a third of the resistance out of INV_X4, and their Metal1 adds 0.27 fF of wiring. On the signoff netlist, which has no resistance, INV_X4 is therefore 0.2 % slower. On the rc netlist the rise is 0.16 % faster and the fall 0.08 % slower. With one contact a node, a hand estimate of 15 ohm of poly from A to the gates times their 10.9 fF and 9.6 ohm from the drains to Y times the load gave 0.44 to 0.56 ps of the 0.76 to 0.82 ps that wire resistance added, and the contacts to the rails, about 7 ohm each, gave the rest. FA_X2's carry path slows by 1.3 to 1.4 % on the signoff netlist and 0.9 to 1.2 % on the rc netlist, where its extraction went from 781 to 594 ohm and from 10.51 to 12.24 fF in all. The characteriser, run on the rc netlists at commit 47b5edf, gave 77.15 and 71.88 ps for INV_X4 at the same point, with one contact a node.
 
 The characterisation of all eight cells at tt and ss on 2 workers took 960 s of wall time on the capacitance-only netlists and 817 s on the rc netlists, on 19 December 2026 with other simulations sharing the machine, so the two times differ by noise more than by the netlists. ngspice time for FA_X2 and INV_X4 at tt was 434 s on the capacitance-only netlists and 470 s on the rc netlists. In `.ci/run` at commit 571c85a, alone on 2 cores, the characterisation of the committed Liberty took 667 s of wall time, 56 % of its 20 minutes, with FAI_X2's SN runs taken apart from its CON runs (20 runs a corner for FAI_X2 where there were 14). In `.ci/run` at commit 511321d, pinned to 2 cores, the 102 runs took 467 s of wall time, 39 % of the budget.
 
