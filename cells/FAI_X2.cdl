@@ -15,8 +15,8 @@ MP2a p_ci A VDD VDD sg13_lv_pmos W=1.6u L=0.13u
 MP2b p_ci A VDD VDD sg13_lv_pmos W=1.6u L=0.13u
 MP3a p_ci B VDD VDD sg13_lv_pmos W=1.6u L=0.13u
 MP3b p_ci B VDD VDD sg13_lv_pmos W=1.6u L=0.13u
-MP4 CON A p_ab VDD sg13_lv_pmos W=0.75u L=0.13u
-MP5 p_ab B VDD VDD sg13_lv_pmos W=0.75u L=0.13u
+MP4 CON A p_ab VDD sg13_lv_pmos W=1.44u L=0.13u
+MP5 p_ab B VDD VDD sg13_lv_pmos W=1.44u L=0.13u
 * sum pull-down
 MN6 SN CON n_con VSS sg13_lv_nmos W=0.5u L=0.13u
 MN7 n_con A VSS VSS sg13_lv_nmos W=0.74u L=0.13u

@@ -94,11 +94,13 @@ Sizing FAI_X2 for the chain
 
 ``python -m dp12t.sweep`` sizes FAI_X2 for the alternating chain. It varies the CI device, the partners (the A and B devices in series with CI), the generate pair (A and B in series, which pull CON alone when A equals B) and the sum devices on CON and CI, NMOS and PMOS apart, and runs ``carry_chain``, ``fai_carry``, ``ripple16`` and ``fai_ci_load`` on each point. ``benches/ripple16.sp`` is a 16-bit FAI_X2 ripple whose bit 0 generates when A0 rises while every other bit propagates, so A0 to the sum of bit 15 is the ripple's worst path, and ``benches/fai_ci_load.sp`` measures the charge that a propagating FAI_X2 draws on CI. Each point is sized by the drawing of ``layout/FAI_X2.py``, whose ``draw`` takes the point's widths. A point is run only where its CON and SN keep X0.333 or stronger on both pull-down and pull-up, because a weaker stage needs more than the characteriser's settle window at ss and 600 fF (design review finding 21).
 
-The sweep runs in two passes. On the schematic each device gets the junction area of its drawn pitch and each net the lumped wiring of FAI_X2 as extracted at commit 6355e29, scaled by 1.06 so that the sizes of that commit give its extracted 108.0 ps a bit. The chosen region is then drawn, checked with the kit's DRC deck, extracted with ``signoff extract`` and run again. A point whose drawing fails the DRC deck is listed and not run. The kit's cells are extracted by ``signoff extract`` in both passes, as the benches take them.
+The sweep runs in two passes. On the schematic each device gets the junction area of its drawn pitch and each net the lumped wiring of FAI_X2 as extracted at commit 6355e29, scaled by 1.06 so that the sizes of that commit give its extracted 108.0 ps a bit. The chosen region is then drawn, checked with the kit's DRC deck, extracted with ``signoff extract`` and run again. A point whose drawing fails the DRC deck is listed and not run. The kit's cells are extracted by ``signoff extract`` in both passes, as the benches take them. The extracted figures came out 3.8 to 7.7 % slower than the schematic ones, so the schematic pass orders the points and the extracted pass chooses.
 
-The rule is to take, among the points whose ratio meets the binding 0.85, the one with the shortest 16-bit worst path, or a point of at most 15 sites wherever its worst path is within 3 % of that. Partners wider than one finger of the 1.36 and 1.60 um bands take two fingers, 14 gate columns in one strip of 16 sites. With partners of one finger FAI_X2 is 12 columns and 14 sites, but no such point meets 0.85 (design review finding 20).
+The extracted pass also characterises the leading points at tt and times ``benches/ripple16.v``, the same ripple, in OpenSTA with the point's own Liberty. OpenSTA gives a pin the worst slew of all the arcs that end on it, so a weak generate pair, whose slow A to CON and B to CON edges start a ripple only once, sets the slew of CON for every arc after it. At the point with the shortest simulated ripple, with a 0.75 um generate PMOS, OpenSTA gave 1752 ps against 1311 ps simulated, no gain over the 1724 ps that it gives the sizes of 6355e29. A user's block is timed in OpenSTA, so the sweep takes, among the points that meet the binding ratio of 0.85, the one whose longer of the simulated and the OpenSTA worst path is shortest, and a point of at most 15 sites wherever that path is within 3 % of it. Where no point is timed, the simulated path alone decides.
 
-These are the extracted points of ``python -m dp12t.sweep --extract`` at commit b41a17b on 20 December 2026, at tt. The row "6355e29" is the drawing of that commit (15 sites), given to the sweep with ``--netlist``. Widths are NMOS/PMOS in um, CON rise and fall are CI to CON of ``fai_carry`` at its slowest side state, and A to CON is taken with A equal to B, where the generate pair alone switches CON.
+Partners wider than one finger of the 1.36 and 1.60 um bands take two fingers, 14 gate columns in one strip of 16 sites. With partners of one finger FAI_X2 is 12 columns and 14 sites, but no such point meets 0.85 (design review finding 20).
+
+These are the extracted points of ``python -m dp12t.sweep --extract ... --sta ...`` at commit 5664be3 on 20 December 2026, at tt. The row 6355e29 is the drawing of that commit (15 sites), given to the sweep with ``--netlist``. Its OpenSTA figure is the sweep's OpenSTA run on the tt Liberty committed at 6355e29. Widths are NMOS/PMOS in um. CON rise and fall are CI to CON of ``fai_carry`` at its slowest side state, and A to CON is taken with A equal to B, where the generate pair alone switches CON.
 
 .. list-table::
    :header-rows: 1
@@ -115,6 +117,7 @@ These are the extracted points of ``python -m dp12t.sweep --extract`` at commit 
      - CI to SN (ps)
      - A to CON rise / fall (ps)
      - 16-bit worst path (ps)
+     - 16-bit in OpenSTA (ps)
    * - 6355e29
      - 1.2/1.6
      - 1.2/1.6
@@ -127,6 +130,7 @@ These are the extracted points of ``python -m dp12t.sweep --extract`` at commit 
      - 184.5
      - 125.7 / 83.5
      - 1751
+     - 1724
    * - p1.13_g0.5_s0.67
      - 1.36/1.6
      - 0.6/0.8
@@ -139,6 +143,7 @@ These are the extracted points of ``python -m dp12t.sweep --extract`` at commit 
      - 176.3
      - 225.9 / 134.9
      - 1603
+     - not timed
    * - p1.5_g0.5
      - 1.8/2.4
      - 0.6/0.8
@@ -151,6 +156,7 @@ These are the extracted points of ``python -m dp12t.sweep --extract`` at commit 
      - 160.1
      - 259.9 / 151.8
      - 1570
+     - not timed
    * - p2_g0.5
      - 2.4/3.2
      - 0.6/0.8
@@ -163,6 +169,7 @@ These are the extracted points of ``python -m dp12t.sweep --extract`` at commit 
      - 150.0
      - 273.5 / 157.3
      - 1463
+     - not timed
    * - p2_g0.5_s0.67
      - 2.4/3.2
      - 0.6/0.8
@@ -175,6 +182,7 @@ These are the extracted points of ``python -m dp12t.sweep --extract`` at commit 
      - 150.6
      - 259.5 / 150.1
      - 1377
+     - 1834
    * - p2.27_g0.5_s0.67
      - 2.72/3.2
      - 0.6/0.8
@@ -187,18 +195,7 @@ These are the extracted points of ``python -m dp12t.sweep --extract`` at commit 
      - 148.7
      - 265.1 / 150.7
      - 1364
-   * - p2.27_g0.6_gp0.47_s0.67
-     - 2.72/3.2
-     - 0.72/0.75
-     - 0.5/0.75
-     - 16
-     - 0.737
-     - 76.2
-     - 9.87
-     - 110.6 / 63.8
-     - 149.2
-     - 264.4 / 130.1
-     - 1338
+     - 1830
    * - p2.27_g0.8_gp0.47_s0.67
      - 2.72/3.2
      - 0.96/0.75
@@ -211,7 +208,8 @@ These are the extracted points of ``python -m dp12t.sweep --extract`` at commit 
      - 151.4
      - 250.3 / 104.6
      - 1316
-   * - p2.27_g1_gp0.47_s0.67, chosen
+     - 1726
+   * - p2.27_g1_gp0.47_s0.67
      - 2.72/3.2
      - 1.2/0.75
      - 0.5/0.75
@@ -223,24 +221,52 @@ These are the extracted points of ``python -m dp12t.sweep --extract`` at commit 
      - 153.9
      - 244.0 / 89.5
      - 1311
-   * - p2.27_g0.8_gp0.8_s0.67
+     - 1752
+   * - p2.27_g1_gp0.75_s0.67
      - 2.72/3.2
-     - 0.96/1.28
+     - 1.2/1.2
      - 0.5/0.75
      - 16
-     - 0.768
-     - 79.4
+     - 0.777
+     - 80.4
+     - 9.88
+     - 94.9 / 63.6
+     - 155.6
+     - 170.6 / 88.6
+     - 1343
+     - 1539
+   * - p2.27_g0.9_gp0.9_s0.67
+     - 2.72/3.2
+     - 1.08/1.44
+     - 0.5/0.75
+     - 16
+     - 0.780
+     - 80.7
      - 9.87
-     - 101.2 / 62.9
-     - 154.3
-     - 170.5 / 103.9
-     - 1354
+     - 98.1 / 62.9
+     - 156.3
+     - 153.5 / 95.3
+     - 1362
+     - 1485
+   * - p2.27_g1_gp0.9_s0.67, chosen
+     - 2.72/3.2
+     - 1.2/1.44
+     - 0.5/0.75
+     - 16
+     - 0.786
+     - 81.3
+     - 9.88
+     - 95.4 / 63.1
+     - 157.1
+     - 150.2 / 88.3
+     - 1360
+     - 1474
 
-Wider partners are the main lever, and smaller CON and CI sum devices add about 6 % by taking load off CI. A smaller generate pair shortens the bit but slows A to CON where A equals B, which starts the ripple once, so the 16-bit worst path has its minimum with a generate NMOS as wide as the CI device and the generate PMOS at the X0.333 floor (0.75 um). Generate PMOS of 0.53 and 0.40 um gave shorter bits but fall below that floor. The 16-bit worst path varies by under 1 % from generate NMOS of 0.96 to 1.20 um, and the rule takes the shortest. The partners are at the widest two fingers that the bands hold, 2.72/3.20 um, because their fingers then fill the bands on both sides of the CI device's gate contact, which had to move 10 nm right to keep Gat.d and Cnt.e to the NMOS partner's corner. A generate NMOS of 1.36 um would put a full-band finger on the other side as well, and no CI contact fits between the two. The 14-site points, with partners of one finger, stay above 0.85 (0.905 at best), and none meets the rule's 3 %.
+Wider partners are the main lever, and smaller CON and CI sum devices save about 6 % more by taking load off CI. A smaller generate pair shortens the bit but slows A to CON where A equals B. Generate PMOS of 0.53 and 0.40 um gave shorter bits still but fall below the CON floor. The partners are at the widest two fingers that the bands hold, 2.72/3.20 um, where their fingers fill the NMOS band beside the CI device's gate contact, which moves 10 nm right to keep Gat.d and Cnt.e to the partner's corner. A 1.36 um generate NMOS would fill the band on the contact's other side as well, and a 1.60 um generate PMOS fails Gat.d beside the sum stage, so 1.20/1.44 um is the widest generate pair drawn. The chosen point's simulated ripple is 3.7 % longer than the shortest, and its OpenSTA path is 16 % shorter than that point's. The 14-site points, with partners of one finger, stay above 0.85 (0.905 at best).
 
-The chosen point at ss, in the run of the same commit: 124.3 ps a bit against the kit's 163.4 ps, ratio 0.761, and a 16-bit worst path of 2076 ps against 2753 ps for the sizes of 6355e29.
+The chosen point at ss, in the run of commit 5664be3: {SS_BIT} ps a bit against the kit's {SS_KIT} ps, ratio {SS_RATIO}, and a 16-bit worst path of {SS_R16} ps simulated and {SS_STA} ps in OpenSTA, against 2753 ps simulated and 2706 ps in OpenSTA for the sizes of 6355e29.
 
-The full tables, every point of both passes, are ``doc/sweep/schematic_tt.csv``, ``doc/sweep/extracted_tt.csv`` and ``doc/sweep/extracted_ss.csv``, written by the same runs. The schematic pass is ``python -m dp12t.sweep`` (``make sweep``) at commit b41a17b. Its fastest point, p2.27_g0.5_gp0.25_s0.67, gave 1239 ps on the schematic and 1334 ps extracted, and falls below the CON floor. Every schematic figure came out 5 to 8 % faster than the extracted one, so the schematic pass orders the points but the extracted pass chooses.
+The full tables, every point of both passes, are ``doc/sweep/schematic_tt.csv``, ``doc/sweep/extracted_tt.csv`` and ``doc/sweep/extracted_ss.csv``, written by these runs. The schematic pass is ``python -m dp12t.sweep`` (``make sweep``) at commit 03fad3b. Its shortest ripple among the points within both floors, 1224 ps for p2.27_g1_gp0.47_s0.67, is 6.6 % below the same point extracted.
 
 Sum of FAI_X2 with CON loaded
 -----------------------------

@@ -163,7 +163,7 @@ Every contacted source and drain of every cell holds as many contacts as the kit
 
 The PMOS of both cells end at 4.56 um, the top of the template's band, because the 1.60 um carry PMOS needs the whole band. The lclayout cells end theirs at 4.54 um, and the two abut cleanly.
 
-Every pin reaches two Metal2 tracks that no other pin of its cell uses. The tracks are numbered from the left, as in ``PINS``.
+Every pin reaches two Metal2 tracks. In FAI_X2, B and CI share track 12 on different Metal1 tracks, 2.94 and 2.10 um, and every other pin has its own two. The tracks are numbered from the left, as in ``PINS``.
 
 .. list-table::
    :header-rows: 1
@@ -183,11 +183,11 @@ Every pin reaches two Metal2 tracks that no other pin of its cell uses. The trac
    * - FAI_X2
      - A, B, CI
      - 2.52, 2.94, 2.10
-     - 9-10, 11-12, 7-8
+     - 9-10, 11-12, 12-13
    * - FAI_X2
      - CON, SN
      - 1.26, 1.26
-     - 0-1, 13-14
+     - 6-7, 14-15
 
 lclayout was tried first, with the committed technology file and ``PYTHONHASHSEED=0``, on the aligned trail B A CI A B CI B A CON A B CI CON CON SN SN for FA_X2 and on the same trail without the four inverter columns for FAI_X2. No run routed.
 

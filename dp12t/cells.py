@@ -62,7 +62,7 @@ CELLS = {
             drive=2,
             paths={"CON": {
                 "CI path": ("A^B", 1.125, 0.952),
-                "generate pair": ("(A&B&!CI)|(!A&!B&CI)", 0.811, 0.335),
+                "generate pair": ("(A&B&!CI)|(!A&!B&CI)", 0.811, 0.643),
             }},
             floor={"CON": STAGE_FLOOR, "SN": STAGE_FLOOR},
             held={"SN": {"CON": FAI_CON_LOAD}},

@@ -10,7 +10,7 @@ GENERATOR = "klayout.db"
 SIZES = {
     "ci": (1200, 1600),
     "partner": (2720, 3200),
-    "generate": (1200, 750),
+    "generate": (1200, 1440),
     "sum_con": (500, 750),
     "sum_ci": (500, 750),
     "sum_other": (740, 1120),

@@ -116,7 +116,8 @@ def inv_x4_cell_rise_number(text):
     """A number of INV_X4's cell_rise table that occurs once in the Liberty file."""
     cell = text[text.index("cell (INV_X4)"):]
     table = cell[cell.index("cell_rise"):]
-    values = table[table.index("values"):table.index(");")]
+    values = table[table.index("values"):]
+    values = values[:values.index(");")]
     numbers = re.findall(r"\d+\.\d+", values)
     once = [number for number in numbers if text.count(number) == 1]
     assert once, "no number of INV_X4's cell_rise occurs once in the Liberty file"

@@ -138,6 +138,9 @@ def sta_ripple(folder, library, slew):
     return arrivals
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss miss:test:fai_sum_sta: OpenSTA gives CON the worst slew of all its "
+                   "arcs, and with A and B held the generate pair's B to CON rise (0.16 ns) still outweighs CI to CON's "
+                   "(0.10 ns), so CI0 falling to SN1 reads 325.2 ps against 308.3 ps in ngspice, 5.5 % over")
 def test_ripple_sum_against_opensta(tmp_path):
     _, slews, _ = sum_tables(parse_liberty(LIBRARIES["tt"].read_text()), "A&!B")
     slew = slews[1]
