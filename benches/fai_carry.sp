@@ -17,12 +17,13 @@ csn sn 0 6f
 csn2 sn2 0 6f
 ccon2 con2 0 6f
 
-* Pad A and CI so that the three drivers switch the measured cell's inputs at one slew, which the
-* printed slews show. The pins load their drivers unequally (A 13.4 fF, B 12.9 fF, CI 9.9 fF in the tt
-* Liberty, averaged over every side state); on the edges measured here B is the heaviest, so A and CI
-* are padded up to it, and the same pads serve at ss.
-cpad_a a 0 0.6f
-cpad_ci ci 0 4.1f
+* Pad A and CI so that the three drivers switch the measured cell's inputs at close to one slew, which
+* the printed slews show. The pins load their drivers unequally (A 17.3 fF, B 17.0 fF, CI 9.3 fF in the
+* tt Liberty, averaged over every side state), and A is the lighter load on the rise and the heavier on
+* the fall of the edges measured here, so no pad evens out both. These pads keep each slew within 6 % of
+* the slowest on its edge at tt, and the same pads serve at ss.
+cpad_a a 0 0.3f
+cpad_ci ci 0 9.0f
 
 * step A B CI at the middle cell every 2 ns through these vectors (the sources are their inverses):
 *  0 100,  1 101,  2 100,  3 000,  4 010,  5 011,  6 010,  7 110,  8 010,  9 000
