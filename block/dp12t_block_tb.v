@@ -4,7 +4,7 @@ module dp12t_block_tb;
   // The slowest path takes the larger of rise and fall at every arc, from a[0]
   // or ci through FA_X2 CO, six FAI_X2 CI to CON, FAI_X2 CI to SN, INV_X4,
   // MUX2_X4 D0 and EINV_X4 A to bus[7]:
-  // 0.293 + 6 * 0.362 + 0.579 + 0.206 + 0.339 + 0.196 = 3.785 ns.
+  // 0.296 + 6 * 0.310 + 0.589 + 0.206 + 0.344 + 0.197 = 3.492 ns.
   // An output that still moves after BOUND_NS fails, and every vector is
   // sampled WAIT_NS after it is applied.
   localparam real BOUND_NS = 4.0;

@@ -81,12 +81,12 @@ The example block
      - out, three-state
      - EINV_X4 drivers, high impedance with both enables low
 
-The flow is run at about 60 % utilisation of the logic cells. ``make gate-level`` simulates the source netlist and the routed netlist that OpenROAD writes, with the models of ``verilog/`` and their path delays, against the behavioural model ``block/dp12t_block_model.v``. It applies 29 directed vectors and 4000 random ones from a fixed seed, samples each 10 ns after it is applied and fails on any mismatch, on an X or Z on a driven output and on any output that still moves after 4.0 ns, the slowest path's 3.785 ns of model delays with some margin. Both netlists passed at commit 2ea6551, and the latest output change was 3.473 ns after its vector.
+The flow is run at about 60 % utilisation of the logic cells. ``make gate-level`` simulates the source netlist and the routed netlist that OpenROAD writes, with the models of ``verilog/`` and their path delays, against the behavioural model ``block/dp12t_block_model.v``. It applies 29 directed vectors and 4000 random ones from a fixed seed, samples each 10 ns after it is applied and fails on any mismatch, on an X or Z on a driven output and on any output that still moves after 4.0 ns, the slowest path's 3.492 ns of model delays with some margin. Both netlists passed at commit 348b4c4, and the latest output change was 3.246 ns after its vector.
 
 Results
 -------
 
-These figures come from ``make block`` and ``signoff run signoff/dp12t.toml --only routed`` at commit 5dfd623 on 20 December 2026. A second run of the flow on the same commit wrote the same DEF.
+These figures come from ``make block`` and ``signoff run signoff/dp12t.toml`` at commit 348b4c4 on 20 December 2026, with FAI_X2 at 16 sites and every wide diffusion contacted.
 
 .. list-table::
    :header-rows: 1
@@ -94,24 +94,24 @@ These figures come from ``make block`` and ``signoff run signoff/dp12t.toml --on
    * - Figure
      - Value
    * - instances
-     - 218: 43 logic cells, 29 TAP, 146 fillers
+     - 224: 43 logic cells, 29 TAP, 152 fillers
    * - rows
-     - 9 rows of 94 sites
+     - 9 rows of 95 sites
    * - core area
-     - 2046.6 um2
+     - 2068.4 um2
    * - utilisation
-     - 67 % with TAP, before the fillers (1377 um2)
+     - 67 % with TAP, before the fillers (1393 um2)
    * - wire length
-     - 1824 um: 685 um on Metal2, 1138 um on Metal3
+     - 1913 um: 763 um on Metal2, 1149 um on Metal3
    * - half-perimeter wire length after detailed placement
-     - 1749 um, the lower bound of the routed length
+     - 1839 um, the lower bound of the routed length
    * - vias
-     - 294: 145 Via1, 149 Via2, for 142 signal pins of the logic cells
+     - 287: 143 Via1, 144 Via2, for 142 signal pins of the logic cells
    * - detailed-route violations
      - 0
    * - ``routed`` check
-     - passed: every row cell as now drawn, no violation in the kit's DRC deck, LVS with 848 devices matching
+     - passed: every row cell as now drawn, no violation in the kit's DRC deck, LVS with 876 devices matching
    * - flow and merge time
-     - 9.4 s on 8 cores
+     - 12 s on 8 cores, with other simulations sharing the machine
 
 The ``routed`` check does not judge the block's timing, antennas or metal density. The cells' LEF carries no antenna data yet, so OpenROAD finds no antenna violation on any net, and the block has no antenna repair.

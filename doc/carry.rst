@@ -3,7 +3,7 @@ Carry chain
 
 The mirror adders put CI on the transistor next to the carry node, so that in a ripple CI is the fastest input and the chain's delay a bit is CI to CO. FA_X2 serves lone adders. A ripple uses FAI_X2 on every bit, with A and B inverted on odd bits, so that the carry never passes an inverter. Three signoff benches measure this on the extracted cells, at tt and ss, and print every delay that makes up a ratio.
 
-All figures below come from ``signoff run signoff/dp12t.toml`` at commit 77d0a97, run on 19 December 2026 on the capacitance-only netlists of ``signoff extract`` (wire resistance is left out, see the README). The run logs are ``build/signoff/dp12t/spec/BENCH/CORNER/run.log``.
+The figures of the three benches come from ``signoff run signoff/dp12t.toml`` at commit 348b4c4, run on 20 December 2026 on the capacitance-only netlists of ``signoff extract`` (wire resistance is left out, see the README). The run logs are ``build/signoff/dp12t/spec/BENCH/CORNER/run.log``. The sizing sweep below has runs of its own.
 
 Carry input of FA_X2
 --------------------
@@ -17,32 +17,32 @@ Carry input of FA_X2
      - tt
      - ss
    * - input slew, rise (CI / A / B)
-     - 41.2 / 40.8 / 40.9 ps
-     - 62.5 / 61.4 / 61.1 ps
+     - 42.0 / 41.5 / 41.6 ps
+     - 63.7 / 62.7 / 62.4 ps
    * - input slew, fall (CI / A / B)
-     - 29.5 / 29.5 / 29.4 ps
-     - 46.7 / 46.2 / 45.8 ps
+     - 30.2 / 30.0 / 29.9 ps
+     - 47.7 / 47.1 / 46.7 ps
    * - CO rising: CI / A / B to CO
-     - 99.7 / 106.2 / 103.6 ps
-     - 158.9 / 169.1 / 166.6 ps
+     - 101.9 / 108.7 / 106.1 ps
+     - 162.4 / 173.2 / 170.8 ps
    * - CO falling: CI / A / B to CO
-     - 128.1 / 137.3 / 134.6 ps
-     - 202.4 / 216.6 / 213.6 ps
+     - 130.7 / 140.5 / 137.8 ps
+     - 206.7 / 221.7 / 218.8 ps
    * - ``ci_ratio_rise`` (rows ``ci_faster_rise`` 0.98, ``ci_margin_rise`` 0.90)
-     - 0.963
-     - 0.954
+     - 0.960
+     - 0.951
    * - ``ci_ratio_fall`` (rows ``ci_faster_fall`` 0.98, ``ci_margin_fall`` 0.90)
-     - 0.952
      - 0.948
+     - 0.945
 
-The binding rows are met at both corners, and the stretch rows at 0.90 are missed.
+The binding rows are met at both corners, and the stretch rows at 0.90 are missed. The contacts that now fill every wide diffusion made FA_X2's carry path about 2 % slower than at commit 77d0a97 (99.7 and 128.1 ps at tt), because their Metal1 adds capacitance that this extraction counts, while the resistance it takes out is not extracted.
 
 The fault ``ci_outermost`` in ``tests/faults/`` moves CI to the rail end of both carry stacks in FA_X2's generator source. Its build remakes FA_X2's GDS only. In the same run it was caught by ``lvs:FA_X2`` and by both rows, with ratios of 1.008 to 1.020 on the rise and 1.020 to 1.027 on the fall.
 
 Carry input of FAI_X2
 ---------------------
 
-``benches/fai_carry.sp`` measures bit 1 of three alternating FAI_X2, an odd bit, whose CI is CON of bit 0 and whose CON drives the CI of bit 2. The inputs are padded as in ``fa_carry``.
+``benches/fai_carry.sp`` measures bit 1 of three alternating FAI_X2, an odd bit, whose CI is CON of bit 0 and whose CON drives the CI of bit 2. The inputs are padded as in ``fa_carry``, with pads for FAI_X2's resized inputs since commit 81c4512 (A 0.3 fF, CI 9.0 fF), which keep each printed slew within 6 % of the slowest on its edge. These figures are the run of ``signoff run signoff/dp12t.toml --only spec`` on commit 81c4512.
 
 .. list-table::
    :header-rows: 1
@@ -50,18 +50,26 @@ Carry input of FAI_X2
    * - Figure
      - tt
      - ss
+   * - input slew, rise (CI / A / B)
+     - 57.7 / 55.1 / 58.3 ps
+     - 87.8 / 82.6 / 86.8 ps
+   * - input slew, fall (CI / A / B)
+     - 88.9 / 89.6 / 86.9 ps
+     - 142.6 / 141.5 / 136.9 ps
    * - CON rising: CI / A / B to CON
-     - 115.7 / 125.7 / 119.7 ps
-     - 182.2 / 197.3 / 190.3 ps
+     - 101.9 / 149.8 / 144.0 ps
+     - 162.9 / 235.7 / 229.2 ps
    * - CON falling: CI / A / B to CON
-     - 77.3 / 83.5 / 79.3 ps
-     - 122.3 / 131.8 / 127.4 ps
+     - 68.2 / 88.1 / 85.2 ps
+     - 108.5 / 139.5 / 137.5 ps
    * - ``ci_ratio_rise`` (stretch row ``fai_ci_faster_rise`` 0.98)
-     - 0.967
-     - 0.958
+     - 0.708
+     - 0.711
    * - ``ci_ratio_fall`` (stretch row ``fai_ci_faster_fall`` 0.98)
-     - 0.975
-     - 0.959
+     - 0.800
+     - 0.790
+
+A and B to CON are slowest where A and B end equal, since then the generate pair alone drives CON, and its 1.44 um PMOS pair is the weakest path of the carry stage.
 
 Against the kit
 ---------------
@@ -75,19 +83,22 @@ Against the kit
      - tt
      - ss
    * - FAI_X2, rising and falling launch
-     - 107.8 / 108.3 ps a bit
-     - 169.5 / 170.1 ps a bit
+     - 81.3 / 81.3 ps a bit
+     - 128.6 / 128.4 ps a bit
    * - kit, rising and falling launch
      - 113.6 / 93.3 ps a bit
      - 176.3 / 150.5 ps a bit
    * - mean, FAI_X2 against kit
-     - 108.0 against 103.4 ps
-     - 169.8 against 163.4 ps
+     - 81.3 against 103.4 ps
+     - 128.5 against 163.4 ps
    * - ``ratio`` (row ``chain_beats_kit`` 0.85, stretch ``chain_half_kit`` 0.5)
-     - 1.044
-     - 1.039
+     - 0.786
+     - 0.786
+   * - CI to SN of bit 4, SN rising / falling
+     - 157.1 / 155.7 ps
+     - 249.0 / 248.0 ps
 
-At today's sizes the FAI_X2 chain is 4 % slower than the kit's, so ``chain_beats_kit`` is missed and stands in ``signoff/pending`` until FAI_X2 is sized for the chain. ``tests/test_kit_chain_sta.py`` times the kit chain in OpenSTA with the kit's tt Liberty. The kit's Liberty gives each pin a capacitance range, whose top OpenSTA takes on a max path, so the test reads a copy without the ranges. It printed 128.95 and 106.88 ps a bit against the bench's 113.55 and 93.33 ps (0.88 and 0.87), and with the file as it is 140.1 and 118.2 ps.
+With FAI_X2 sized for the chain (below), its chain is 21 % faster than the kit's at both corners, so ``chain_beats_kit`` is met and the stretch row ``chain_half_kit`` is missed. At the sizes of commit 6355e29 the ratio was 1.044 at tt and 1.039 at ss. CI to SN of bit 4, an even bit whose SN follows its carry, is printed so that a weaker sum stage would show. ``tests/test_kit_chain_sta.py`` times the kit chain in OpenSTA with the kit's tt Liberty. The kit's Liberty gives each pin a capacitance range, whose top OpenSTA takes on a max path, so the test reads a copy without the ranges. It printed 128.95 and 106.88 ps a bit against the bench's 113.55 and 93.33 ps (0.88 and 0.87), and with the file as it is 140.1 and 118.2 ps.
 
 Sizing FAI_X2 for the chain
 ---------------------------
@@ -100,7 +111,7 @@ The extracted pass also characterises the leading points at tt and times ``bench
 
 Partners wider than one finger of the 1.36 and 1.60 um bands take two fingers, 14 gate columns in one strip of 16 sites. With partners of one finger FAI_X2 is 12 columns and 14 sites, but no such point meets 0.85 (design review finding 20).
 
-These are the extracted points of ``python -m dp12t.sweep --extract ... --sta ...`` at commit 5664be3 on 20 December 2026, at tt. The row 6355e29 is the drawing of that commit (15 sites), given to the sweep with ``--netlist``. Its OpenSTA figure is the sweep's OpenSTA run on the tt Liberty committed at 6355e29. Widths are NMOS/PMOS in um. CON rise and fall are CI to CON of ``fai_carry`` at its slowest side state, and A to CON is taken with A equal to B, where the generate pair alone switches CON.
+These are the extracted points of ``python -m dp12t.sweep --extract ... --sta ...`` at commit 5664be3 on 20 December 2026, at tt, where ``fai_carry`` still had the pads of the first FAI_X2 (A 0.6 fF, CI 4.1 fF). The row 6355e29 is the drawing of that commit (15 sites), given to the sweep with ``--netlist``. Its OpenSTA figure is the sweep's OpenSTA run on the tt Liberty committed at 6355e29. Widths are NMOS/PMOS in um. CON rise and fall are CI to CON of ``fai_carry`` at its slowest side state, and A to CON is taken with A equal to B, where the generate pair alone switches CON.
 
 .. list-table::
    :header-rows: 1
@@ -264,7 +275,7 @@ These are the extracted points of ``python -m dp12t.sweep --extract ... --sta ..
 
 Wider partners are the main lever, and smaller CON and CI sum devices save about 6 % more by taking load off CI. A smaller generate pair shortens the bit but slows A to CON where A equals B. Generate PMOS of 0.53 and 0.40 um gave shorter bits still but fall below the CON floor. The partners are at the widest two fingers that the bands hold, 2.72/3.20 um, where their fingers fill the NMOS band beside the CI device's gate contact, which moves 10 nm right to keep Gat.d and Cnt.e to the partner's corner. A 1.36 um generate NMOS would fill the band on the contact's other side as well, and a 1.60 um generate PMOS fails Gat.d beside the sum stage, so 1.20/1.44 um is the widest generate pair drawn. The chosen point's simulated ripple is 3.7 % longer than the shortest, and its OpenSTA path is 16 % shorter than that point's. The 14-site points, with partners of one finger, stay above 0.85 (0.905 at best).
 
-The chosen point at ss, in the run of commit 5664be3: {SS_BIT} ps a bit against the kit's {SS_KIT} ps, ratio {SS_RATIO}, and a 16-bit worst path of {SS_R16} ps simulated and {SS_STA} ps in OpenSTA, against 2753 ps simulated and 2706 ps in OpenSTA for the sizes of 6355e29.
+The chosen point at ss, in the run of commit 5664be3: 128.5 ps a bit against the kit's 163.4 ps, ratio 0.786, and a 16-bit worst path of 2155 ps simulated and 2341 ps in OpenSTA, against 2753 ps simulated and 2706 ps in OpenSTA for the sizes of 6355e29.
 
 The full tables, every point of both passes, are ``doc/sweep/schematic_tt.csv``, ``doc/sweep/extracted_tt.csv`` and ``doc/sweep/extracted_ss.csv``, written by these runs. The schematic pass is ``python -m dp12t.sweep`` (``make sweep``) at commit 03fad3b. Its shortest ripple among the points within both floors, 1224 ps for p2.27_g1_gp0.47_s0.67, is 6.6 % below the same point extracted.
 

@@ -41,7 +41,7 @@ The plan was reviewed before any design work. Each finding below keeps the numbe
      - The block configuration could not replace the platform's site and tie cells.
      - high
      - The block is placed and routed by OpenROAD directly, with ``block/flow.tcl``, which names ``dp12t_site`` and loads no kit cell. The OpenROAD-flow-scripts platform configuration, with ``override export`` of the site and the tie and buffer cells, follows in step 10, once BUF_X8, TIEHI and TIELO exist.
-     - The ``routed`` check of ``signoff run`` on ``build/block/dp12t_block.odb`` and its GDS, which passed at commit 5dfd623 with 218 instances, no detailed-route violation and 848 devices matching in LVS (doc/block.rst).
+     - The ``routed`` check of ``signoff run`` on ``build/block/dp12t_block.odb`` and its GDS, which passed at commit 348b4c4 with 224 instances, no detailed-route violation and 876 devices matching in LVS (doc/block.rst).
    * - 7
      - Datasheets made from signoff's report formed a loop with the rebuilt check.
      - high
@@ -96,12 +96,12 @@ The plan was reviewed before any design work. Each finding below keeps the numbe
      - The wider FAI_X2 points of the plan do not fit 15 sites. Partners at 1.5 and 2 times the first sizes (1.8 and 2.4 um NMOS, 2.4 and 3.2 um PMOS) pass the 1.36 and 1.60 um diffusion bands, so each takes two fingers, 14 gate columns, and the sweep that proposed them never drew a point.
      - medium
      - ``python -m dp12t.sweep`` takes the sites of every point from FAI_X2's own generator source, draws each point that it extracts, runs the kit's DRC deck on it and lists a point that fails as not drawn. FAI_X2 is one strip of 14 gates, 16 sites and 38.707 um2. With partners of one finger it would be 12 gates and 14 sites, but no such point met the ratio of 0.85.
-     - The sweep's tables in doc/carry.rst, with the sites of every point, from the runs at commit 03fad3b, and the ``carry_chain`` rows of ``signoff run`` at commit {FINAL}, ratio {RATIO_TT} at tt and {RATIO_SS} at ss.
+     - The sweep's tables in doc/carry.rst, with the sites of every point, from the runs at commit 03fad3b, and the ``carry_chain`` rows of ``signoff run`` at commit 348b4c4, ratio 0.786 at tt and 0.786 at ss.
    * - 21
      - A sum stage halved again cannot be characterised. CON and CI sum devices of 0.185/0.28 um bring SN's weakest state from X0.333 to X0.125, which needs about 92 ns to settle at ss and 600 fF against the characteriser's 62.4 ns window, and CI to SN at 20 fF would double unseen.
      - high
      - SN and CON keep X0.333 or stronger on the pull-down and the pull-up. CON is held as well because the generate pair alone drives it where A equals B, and the sweep's generate PMOS of 0.53 and 0.40 um took CON to X0.237 and X0.179. ``python -m dp12t.drive`` checks both floors on the CDL, the sweep lists a point below a floor as not run, and ``carry_chain`` prints CI to SN of bit 4.
-     - ``python -m dp12t.drive`` in ``make test`` (FAI_X2 CON X0.810 and X0.643, SN X0.333 and X0.333), every FAI_X2 run at ss and 600 fF settling in its window in the characterisation of ``.ci/run``, and the ``ci_sn_rise_ps`` and ``ci_sn_fall_ps`` lines of ``carry_chain`` in ``signoff run`` at commit {FINAL}.
+     - ``python -m dp12t.drive`` in ``make test`` (FAI_X2 CON X0.810 and X0.642, SN X0.333 and X0.333), every FAI_X2 run at ss and 600 fF settling in its window in the characterisation of ``.ci/run``, and the ``ci_sn_rise_ps`` and ``ci_sn_fall_ps`` lines of ``carry_chain`` in ``signoff run`` at commit 348b4c4.
    * - 24
      - The characterisation budget is full before the synthesis step. 51 ngspice runs a corner become about 80 with the core cells, and signoff's ``arcs`` re-simulates about 144 ``when`` groups a corner against 61, while the time of ``signoff run`` was recorded nowhere.
      - medium

@@ -62,6 +62,21 @@ def test_cells_prove(cell):
     assert not failed(results)
 
 
+@pytest.mark.parametrize("cell", [
+    "FAI_X2",
+    pytest.param("FA_X2", marks=pytest.mark.xfail(
+        strict=True, reason="listed miss miss:test:proof_rcx_fa_x2: dp12t.rcx keeps Magic's names for inner nets, so "
+                            "FA_X2's CON, which is no port, has no net of that name in its rc netlist")),
+])
+def test_rc_extraction_proves(cell):
+    netlist = ROOT / "build" / "rcx" / f"{cell}.spice"
+    assert netlist.is_file(), f"{netlist} is missing: run make rcx"
+    print(f"check: every claim holds on the own rc extraction of {cell}")
+    results = run(netlist, cell)
+    assert list(results) == CLAIMS
+    assert not failed(results)
+
+
 def test_cell_sizes():
     print("check: device count and widths of both CDLs against FA_X2's stage sizes and FAI_X2's generator table")
     sizes = generator_sizes()

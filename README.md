@@ -68,6 +68,8 @@ FAI_X2's SN stage switches only after CON, so SN's delay depends on the load on 
 
 The characteriser prints the ngspice time of each cell and corner and its total scaled to 2 cores. It writes each Liberty file under a temporary name and keeps it only if the project's Liberty reader accepts it. `python -m dp12t.liberty FILE` runs that reader on its own. It refuses any group or attribute that the writer does not write, units and thresholds other than the writer's, a number that is garbled or not finite, a negative slew, capacitance, area, leakage or index, and a delay earlier than the start of its input ramp. `dp12t.verilog` then writes `verilog/CELL.v` with a `specify` block whose delays are the tt Liberty's entries at one table point, named in each file's header. TAP, FILL1 and FILL2 are area-only cells in the Liberty, and the bench `benches/no_logic.sp` holds the current each draws between the rails to 1 nA in place of the logic and arcs checks. The carry benches `benches/fa_carry.sp`, `fai_carry.sp` and `carry_chain.sp` hold the adders' carry rows at tt and ss, and `doc/carry.rst` gives their figures.
 
+`python -m dp12t.sweep` (`make sweep` for the schematic pass) sized FAI_X2 for the carry chain. It draws each point with FAI_X2's own generator, runs `carry_chain`, `fai_carry`, the 16-bit ripple `benches/ripple16.sp` and the CI load `benches/fai_ci_load.sp` on the schematic or on the point's extraction, and characterises the points named with `--sta` to time the same ripple (`benches/ripple16.v`) in OpenSTA. It is not part of `make test`: its extracted pass at commit 5664be3 took 23 minutes on 8 cores. `doc/carry.rst` gives the rule that chose FAI_X2's sizes and the tables, which are kept in `doc/sweep/`. `tests/test_sweep.py` checks the rule, the readers and that the drawn sizes are the committed table's choice, and compares the chosen row's 16-bit path with the sum of its own bench figures and its CI load with the tt Liberty.
+
 ## Checks of the project's own
 
 `signoff run` judges what it lists in `signoff help`, and no more. Where it leaves a figure out or judges it loosely, a test of the project stands in, as the table shows. Each runs in `make test`.
@@ -94,16 +96,16 @@ Planted bugs for these stand in `tests/faults/`, and the tests apply them to a c
 
 | Folder | Contents |
 |---|---|
-| `dp12t/` | cell table, row template, layout finishing, LEF writer, proofs, drive check, own rc extraction, characteriser, Liberty and Verilog writers |
+| `dp12t/` | cell table, row template, layout finishing, contact filling, LEF writer, proofs, drive check, own rc extraction, characteriser, Liberty and Verilog writers, FAI_X2 sizing sweep |
 | `cells/` | hand-written CDL schematics |
 | `layout/` | generator sources and `generate.py` |
 | `tech/` | lclayout technology file and its generator |
 | `lef/` | committed LEF views, site and routing tracks |
 | `lib/`, `verilog/` | committed Liberty at tt and ss, Verilog models |
-| `benches/` | signoff benches |
+| `benches/` | signoff benches, and the sweep's 16-bit ripple and CI load benches |
 | `block/` | the routed block: netlist, OpenROAD flow, GDS merge, behavioural model, gate-level testbench and runner |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `doc/` | row template and cell table, design-review table, carry-chain figures, placing and routing (`block.rst`) |
+| `doc/` | row template and cell table, design-review table, carry-chain figures and the sizing sweep's tables (`sweep/`), placing and routing (`block.rst`) |
 | `tests/` | unit tests, `cases/` (project inputs), `fixtures/` (files from elsewhere), `faults/` (planted bugs) |
 
 `make update-views` copies the rebuilt LEF, Liberty, Verilog and technology file over the committed ones. Commit them after any change to a generator source, the template or the kit's rules, because `signoff run` compares the committed views with the rebuilt ones.
