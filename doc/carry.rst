@@ -111,7 +111,7 @@ The extracted pass also characterises the leading points at tt and times ``bench
 
 Partners wider than one finger of the 1.36 and 1.60 um bands take two fingers, 14 gate columns in one strip of 16 sites. With partners of one finger FAI_X2 is 12 columns and 14 sites, but no such point meets 0.85 (design review finding 20).
 
-These are the extracted points of ``python -m dp12t.sweep --extract ... --sta ...`` at commit 5664be3 on 20 December 2026, at tt, where ``fai_carry`` still had the pads of the first FAI_X2 (A 0.6 fF, CI 4.1 fF). The row 6355e29 is the drawing of that commit (15 sites), given to the sweep with ``--netlist``. Its OpenSTA figure is the sweep's OpenSTA run on the tt Liberty committed at 6355e29. Widths are NMOS/PMOS in um. CON rise and fall are CI to CON of ``fai_carry`` at its slowest side state, and A to CON is taken with A equal to B, where the generate pair alone switches CON.
+These are the extracted points of ``python -m dp12t.sweep --extract ... --sta ...`` at commit 5664be3 on 20 December 2026, at tt, where ``fai_carry`` still had the pads of the first FAI_X2 (A 0.6 fF, CI 4.1 fF). The row 6355e29 is the drawing of that commit (15 sites), given to the sweep with ``--netlist``. Its OpenSTA figures, here and at ss below, come from the sweep's ``time_ripple`` run on its own on the tt and ss Liberty committed at 6355e29. Widths are NMOS/PMOS in um. CON rise and fall are CI to CON of ``fai_carry`` at its slowest side state, and A to CON is taken with A equal to B, where the generate pair alone switches CON.
 
 .. list-table::
    :header-rows: 1
@@ -120,7 +120,7 @@ These are the extracted points of ``python -m dp12t.sweep --extract ... --sta ..
      - Partners
      - Generate pair
      - CON and CI sum devices
-     - Sites
+     - Sites (area)
      - Ratio
      - ps a bit
      - CI (fF)
@@ -133,7 +133,7 @@ These are the extracted points of ``python -m dp12t.sweep --extract ... --sta ..
      - 1.2/1.6
      - 1.2/1.6
      - 0.74/1.12
-     - 15
+     - 15 (36.29 um2)
      - 1.044
      - 108.0
      - 10.46
@@ -146,7 +146,7 @@ These are the extracted points of ``python -m dp12t.sweep --extract ... --sta ..
      - 1.36/1.6
      - 0.6/0.8
      - 0.5/0.75
-     - 14
+     - 14 (33.87 um2)
      - 0.905
      - 93.6
      - 9.87
@@ -159,7 +159,7 @@ These are the extracted points of ``python -m dp12t.sweep --extract ... --sta ..
      - 1.8/2.4
      - 0.6/0.8
      - 0.74/1.12
-     - 16
+     - 16 (38.71 um2)
      - 0.873
      - 90.3
      - 10.46
@@ -172,7 +172,7 @@ These are the extracted points of ``python -m dp12t.sweep --extract ... --sta ..
      - 2.4/3.2
      - 0.6/0.8
      - 0.74/1.12
-     - 16
+     - 16 (38.71 um2)
      - 0.797
      - 82.4
      - 10.46
@@ -185,7 +185,7 @@ These are the extracted points of ``python -m dp12t.sweep --extract ... --sta ..
      - 2.4/3.2
      - 0.6/0.8
      - 0.5/0.75
-     - 16
+     - 16 (38.71 um2)
      - 0.742
      - 76.8
      - 9.87
@@ -198,7 +198,7 @@ These are the extracted points of ``python -m dp12t.sweep --extract ... --sta ..
      - 2.72/3.2
      - 0.6/0.8
      - 0.5/0.75
-     - 16
+     - 16 (38.71 um2)
      - 0.733
      - 75.8
      - 9.87
@@ -211,7 +211,7 @@ These are the extracted points of ``python -m dp12t.sweep --extract ... --sta ..
      - 2.72/3.2
      - 0.96/0.75
      - 0.5/0.75
-     - 16
+     - 16 (38.71 um2)
      - 0.749
      - 77.4
      - 9.87
@@ -224,7 +224,7 @@ These are the extracted points of ``python -m dp12t.sweep --extract ... --sta ..
      - 2.72/3.2
      - 1.2/0.75
      - 0.5/0.75
-     - 16
+     - 16 (38.71 um2)
      - 0.761
      - 78.7
      - 9.88
@@ -237,7 +237,7 @@ These are the extracted points of ``python -m dp12t.sweep --extract ... --sta ..
      - 2.72/3.2
      - 1.2/1.2
      - 0.5/0.75
-     - 16
+     - 16 (38.71 um2)
      - 0.777
      - 80.4
      - 9.88
@@ -250,7 +250,7 @@ These are the extracted points of ``python -m dp12t.sweep --extract ... --sta ..
      - 2.72/3.2
      - 1.08/1.44
      - 0.5/0.75
-     - 16
+     - 16 (38.71 um2)
      - 0.780
      - 80.7
      - 9.87
@@ -263,7 +263,7 @@ These are the extracted points of ``python -m dp12t.sweep --extract ... --sta ..
      - 2.72/3.2
      - 1.2/1.44
      - 0.5/0.75
-     - 16
+     - 16 (38.71 um2)
      - 0.786
      - 81.3
      - 9.88

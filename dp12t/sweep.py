@@ -11,6 +11,8 @@ import sys
 from dataclasses import dataclass, fields
 from pathlib import Path
 
+import klayout.db as db
+
 from dp12t import cells as table
 from dp12t import contacts, drive, ngspice, switches
 
@@ -211,8 +213,6 @@ def layout_source():
 
 def extract(point, folder):
     """Draw FAI_X2 at the point, match it with its schematic and extract it as signoff extract does."""
-    import klayout.db as db
-
     source = layout_source()
     layout = db.Layout()
     layout.dbu = 0.001

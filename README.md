@@ -54,7 +54,7 @@ Wire resistance adds 0.6 to 1.0 % here. Until commit 6355e29 every source and dr
 
 The filled columns take a third of the resistance out of INV_X4, and their Metal1 adds 0.27 fF of wiring. On the signoff netlist, which has no resistance, INV_X4 is therefore 0.2 % slower. On the rc netlist the rise is 0.16 % faster and the fall 0.08 % slower. With one contact a node, a hand estimate of 15 ohm of poly from A to the gates times their 10.9 fF and 9.6 ohm from the drains to Y times the load gave 0.44 to 0.56 ps of the 0.76 to 0.82 ps that wire resistance added, and the contacts to the rails, about 7 ohm each, gave the rest. FA_X2's carry path slows by 1.3 to 1.4 % on the signoff netlist and 0.9 to 1.2 % on the rc netlist, where its extraction went from 781 to 594 ohm and from 10.51 to 12.24 fF in all. The characteriser, run on the rc netlists at commit 47b5edf, gave 77.15 and 71.88 ps for INV_X4 at the same point, with one contact a node.
 
-The characterisation of all eight cells at tt and ss on 2 workers took 960 s of wall time on the capacitance-only netlists and 817 s on the rc netlists, on 19 December 2026 with other simulations sharing the machine, so the two times differ by noise more than by the netlists. ngspice time for FA_X2 and INV_X4 at tt was 434 s on the capacitance-only netlists and 470 s on the rc netlists. In `.ci/run` at commit 571c85a, alone on 2 cores, the characterisation of the committed Liberty took 667 s of wall time, 56 % of its 20 minutes, with FAI_X2's SN runs taken apart from its CON runs (20 runs a corner for FAI_X2 where there were 14). In `.ci/run` at commit 511321d, pinned to 2 cores, the 102 runs took 467 s of wall time, 39 % of the budget.
+The characterisation of all eight cells at tt and ss on 2 workers took 960 s of wall time on the capacitance-only netlists and 817 s on the rc netlists, on 19 December 2026 with other simulations sharing the machine, so the two times differ by noise more than by the netlists. ngspice time for FA_X2 and INV_X4 at tt was 434 s on the capacitance-only netlists and 470 s on the rc netlists. In `.ci/run` at commit 571c85a, alone on 2 cores, the characterisation of the committed Liberty took 667 s of wall time, 56 % of its 20 minutes, with FAI_X2's SN runs taken apart from its CON runs (20 runs a corner for FAI_X2 where there were 14). In `.ci/run` at commit 511321d, pinned to 2 cores, the 102 runs took 467 s of wall time, 39 % of the budget, and at commit 38dc38d, with FAI_X2 resized and every wide diffusion contacted, 469 s.
 
 ### Tables
 
