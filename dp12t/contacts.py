@@ -26,13 +26,6 @@ class ContactError(Exception):
     pass
 
 
-def region(layout, cell, pair):
-    index = layout.find_layer(pair[0], pair[1])
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index))
-
-
 def near(box, other, distance):
     """True where other overlaps box or comes closer than distance to it."""
     shape = db.Region(box)
@@ -83,14 +76,14 @@ class Filler:
         self.cell = cell
         self.name = name
         self.wiring = wiring
-        self.activ = region(layout, cell, t.ACTIV).merged()
-        self.gate = region(layout, cell, t.GATPOLY).merged()
-        self.psd = region(layout, cell, t.PSD).merged()
-        self.contacts = region(layout, cell, t.CONT)
-        self.metal = (region(layout, cell, t.METAL1) + region(layout, cell, t.METAL1_PIN)).merged()
+        self.activ = finish.region(layout, cell, t.ACTIV).merged()
+        self.gate = finish.region(layout, cell, t.GATPOLY).merged()
+        self.psd = finish.region(layout, cell, t.PSD).merged()
+        self.contacts = finish.region(layout, cell, t.CONT)
+        self.metal = (finish.region(layout, cell, t.METAL1) + finish.region(layout, cell, t.METAL1_PIN)).merged()
         self.junctions = self.activ - self.gate
         self.faults = metal_faults(self.metal)
-        outline = region(layout, cell, t.PRBOUNDARY).bbox()
+        outline = finish.region(layout, cell, t.PRBOUNDARY).bbox()
         if outline.empty():
             raise ContactError(f"{name}: no outline to keep new Metal1 inside")
         self.left = outline.left + finish.SIDE_KEEPOUT
@@ -196,7 +189,8 @@ class Filler:
             self.cell.shapes(contact_layer).insert(box)
         metal1 = t.layer(self.layout, t.METAL1)
         drawn = db.Region(self.cell.shapes(metal1))
-        bars = self.metal - region(self.layout, self.cell, t.METAL1) - region(self.layout, self.cell, t.METAL1_PIN)
+        drawn_pins = finish.region(self.layout, self.cell, t.METAL1_PIN)
+        bars = self.metal - finish.region(self.layout, self.cell, t.METAL1) - drawn_pins
         self.cell.shapes(metal1).clear()
         self.cell.shapes(metal1).insert((drawn + bars).merged())
 
