@@ -107,7 +107,8 @@ def schematic(point, parasitics=False, prefix="X"):
     """FAI_X2 at the point as a netlist; with parasitics, junctions from the drawn pitch and the wiring estimate."""
     lines = [f"* FAI_X2 at sweep point {point.name}", ".SUBCKT FAI_X2 A B CI CON SN VDD VSS"]
     groups = point.groups()
-    for kind, rail, body, model, index in (("N", "VSS", "VSS", "sg13_lv_nmos", 0), ("P", "VDD", "VDD", "sg13_lv_pmos", 1)):
+    kinds = (("N", "VSS", "VSS", "sg13_lv_nmos", 0), ("P", "VDD", "VDD", "sg13_lv_pmos", 1))
+    for kind, rail, body, model, index in kinds:
         x = kind.lower()
         for number, drain, gate, source, group in CARRY + SUM:
             width = groups[group][index]
@@ -120,7 +121,8 @@ def schematic(point, parasitics=False, prefix="X"):
                 if parasitics:
                     area, perimeter = each * JUNCTION, each + 2 * JUNCTION
                     extra = f" ad={area:.4g}p as={area:.4g}p pd={perimeter:.4g}u ps={perimeter:.4g}u pre_layout=0"
-                lines.append(f"{prefix}{kind}{number}{suffix} {' '.join(nets)} {body} {model} W={each:.4g}u L=0.13u{extra}")
+                lines.append(f"{prefix}{kind}{number}{suffix} {' '.join(nets)} {body} {model} "
+                             f"W={each:.4g}u L=0.13u{extra}")
     if parasitics:
         for number, (net, femtofarads) in enumerate(WIRING.items()):
             lines.append(f"Cw{number} {net} 0 {femtofarads * WIRING_SCALE:.4g}f")
@@ -283,22 +285,35 @@ def sta_ripple(point, corner, netlist, folder):
     return time_ripple(liberty, corner, folder)
 
 
+def kit_liberty(corner_name):
+    """The kit's standard-cell Liberty at a corner of the limits."""
+    if corner_name not in KIT_CORNERS:
+        raise SweepError(f"no kit Liberty for corner {corner_name}")
+    path = ngspice.kit_folder().parents[1] / KIT_LIBERTY.format(corner=KIT_CORNERS[corner_name])
+    if not path.is_file():
+        raise SweepError(f"no kit Liberty {path}")
+    return path
+
+
+def nominal_copy(liberty, path):
+    """Write a copy of a Liberty file without its capacitance ranges, whose top OpenSTA takes on a max path."""
+    path.write_text("".join(line for line in liberty.read_text().splitlines(keepends=True)
+                            if "capacitance_range" not in line))
+    return path
+
+
 def time_ripple(liberty, corner, folder):
     """OpenSTA's launch to last sum delay of benches/ripple16.v in ps, the worse edge of A0."""
-    # Read the kit's Liberty without its capacitance ranges, whose top OpenSTA takes on a max path.
-    kit = ngspice.kit_folder().parents[1] / KIT_LIBERTY.format(corner=KIT_CORNERS[corner.name])
-    if not kit.is_file():
-        raise SweepError(f"no kit Liberty {kit}")
-    nominal = folder / "kit.lib"
-    nominal.write_text("".join(line for line in kit.read_text().splitlines(keepends=True)
-                               if "capacitance_range" not in line))
-    script = [f"read_liberty {nominal}", f"read_liberty {liberty}", f"read_verilog {RIPPLE_VERILOG}",
+    nominal = nominal_copy(kit_liberty(corner.name), folder / "kit.lib")
+    script = [f"read_liberty {nominal.resolve()}", f"read_liberty {Path(liberty).resolve()}",
+              f"read_verilog {RIPPLE_VERILOG}",
               "link_design ripple16", "set_case_analysis 1 [get_ports high]", "set_case_analysis 0 [get_ports low]",
               f"set_input_transition {LAUNCH_SLEW_NS} [get_ports a0_in]"]
     delays = []
     for edge in ("rise", "fall"):
         (folder / f"sta_{edge}.tcl").write_text("\n".join(script + [
-            f"report_checks -unconstrained -{edge}_from [get_ports a0_in] -through [get_pins bit15/SN] -to [get_ports sum_load15] -digits 5", ""]))
+            f"report_checks -unconstrained -{edge}_from [get_ports a0_in] -through [get_pins bit15/SN] "
+            "-to [get_ports sum_load15] -digits 5", ""]))
         done = subprocess.run(["sta", "-no_init", "-exit", f"sta_{edge}.tcl"], cwd=folder, capture_output=True,
                               text=True)
         (folder / f"sta_{edge}.log").write_text(done.stdout + done.stderr)
@@ -392,8 +407,8 @@ def grid():
 
 
 COLUMNS = ["point", "ci", "partner", "generate", "sum_con", "sum_ci", "columns", "sites", "area_um2", "con_down",
-           "con_up", "sn_down", "sn_up", "bit_ps", "kit_bit_ps", "ratio", "ci_ff", "con_rise_ps", "con_fall_ps", "ci_sn_ps", "a_con_rise_ps", "a_con_fall_ps",
-           "ripple16_ps", "ripple16_sta_ps", "skipped"]
+           "con_up", "sn_down", "sn_up", "bit_ps", "kit_bit_ps", "ratio", "ci_ff", "con_rise_ps", "con_fall_ps",
+           "ci_sn_ps", "a_con_rise_ps", "a_con_fall_ps", "ripple16_ps", "ripple16_sta_ps", "skipped"]
 
 
 # the binding row's limit, and the share of the 16-bit path that the smaller cell may give up

@@ -1,6 +1,5 @@
 # Kit carry chain in OpenSTA against the carry_chain bench
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -10,6 +9,8 @@ from pathlib import Path
 from string import Template
 
 import pytest
+
+from dp12t import sweep
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "carry_chain"
@@ -26,14 +27,6 @@ STEP_PS = 0.01
 # each time OpenSTA prints is rounded to 0.01 ps, so a point's time and the previous time plus its delay
 # may differ by three half steps
 SUM_PS = 0.015
-
-
-def kit_liberty():
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set"
-    path = Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
-    assert path.is_file(), f"{path} is missing"
-    return path
 
 
 # OpenSTA's output
@@ -413,11 +406,9 @@ def test_kit_chain_against_sta(tmp_path):
     # 10 % above the nominal figures, so the bench comes to 0.81, 0.79 and 0.80 of them and the fall
     # would miss the tolerance. Those figures are printed and not judged.
     print("sta: kit tt Liberty as it is, top of each capacitance range")
-    as_is = run_sta(tmp_path / "as_is", kit_liberty())
+    as_is = run_sta(tmp_path / "as_is", sweep.kit_liberty("tt"))
     print("sta: kit tt Liberty without capacitance ranges, nominal pin capacitance")
-    liberty = tmp_path / "kit_typ.lib"
-    liberty.write_text("".join(line for line in kit_liberty().read_text().splitlines(keepends=True)
-                               if "capacitance_range" not in line))
+    liberty = sweep.nominal_copy(sweep.kit_liberty("tt"), tmp_path / "kit_typ.lib")
     sta = run_sta(tmp_path / "nominal", liberty)
 
     # simulate the bench at tt; a missed chain_beats_kit row exits 1, which is no failure of the run

@@ -219,3 +219,18 @@ def test_ci_load_against_the_liberty():
     print(f"check: {row['point']}: CI draws {float(row['ci_ff']):.2f} fF in the propagating chain and the tt Liberty "
           f"gives {liberty:.2f} fF over every side state, within 15 %")
     assert abs(float(row["ci_ff"]) / liberty - 1) <= 0.15
+
+
+def test_kit_liberty_of_an_unknown_corner_fails():
+    print("check: a corner with no kit Liberty fails")
+    with pytest.raises(sweep.SweepError, match="no kit Liberty for corner nokit"):
+        sweep.kit_liberty("nokit")
+
+
+def test_nominal_copy_drops_capacitance_ranges(tmp_path):
+    source = tmp_path / "ranges.lib"
+    source.write_text("pin (A) {\n  capacitance : 0.002;\n  rise_capacitance_range (0.001, 0.003);\n"
+                      "  fall_capacitance_range (0.001, 0.003);\n}\n")
+    print("check: the copy keeps the nominal capacitance and drops both ranges")
+    text = sweep.nominal_copy(source, tmp_path / "nominal.lib").read_text()
+    assert text == "pin (A) {\n  capacitance : 0.002;\n}\n"
