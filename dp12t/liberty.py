@@ -10,7 +10,7 @@ import numpy as np
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
-from dp12t import template
+from dp12t import cells, logic, template
 
 # Liberty units: ns, pF, pJ (pF x V^2), pW
 NS, PF, PJ, PW = 1e-9, 1e-12, 1e-12, 1e-12
@@ -211,6 +211,7 @@ NAMES = ("default_operating_conditions", "variable_1", "variable_2")
 AMOUNTS = ("area", "capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance", "max_transition",
            "default_max_transition", "cell_leakage_power", "value", "default_cell_leakage_power", "default_fanout_load",
            "default_inout_pin_cap", "default_input_pin_cap", "default_output_pin_cap", "default_leakage_power_density")
+POSITIVE = ("area", "max_capacitance", "max_transition", "default_max_transition")
 FIGURES = ("nom_process", "nom_temperature", "nom_voltage", "process", "temperature", "voltage")
 ROWS = ("index_1", "index_2", "values")
 
@@ -339,8 +340,11 @@ def check_attribute(name, value, where):
         if isinstance(value, (list, EscapedString)) or not re.fullmatch(r"\w+", text_of(value)):
             raise LibertyError(f"{where}: {name} is {str(value)[:40]!r}, not a name")
     elif name in AMOUNTS:
-        if figure(value, name, where) < 0:
+        amount = figure(value, name, where)
+        if amount < 0:
             raise LibertyError(f"{where}: {name} is {value}, which is negative")
+        if name in POSITIVE and amount == 0:
+            raise LibertyError(f"{where}: {name} is {value}, which is not above zero")
     elif name in FIGURES:
         figure(value, name, where)
 
@@ -421,11 +425,217 @@ def check_group(group, where, templates):
         children.add(key)
 
 
+# Meaning of cells, pins and arcs
+
+SPACER = "CORE SPACER"
+PIN_REQUIRED = {"input": ("capacitance", "rise_capacitance", "fall_capacitance", "max_transition"),
+               "output": ("function", "max_capacitance")}
+CHARGE = ("capacitance", "rise_capacitance", "fall_capacitance")
+OPPOSITE = {"positive_unate": "negative_unate", "negative_unate": "positive_unate"}
+
+
+def expression(group, key, where, inputs, switching=None):
+    """The tree of a function, three_state or when, which may name only inputs of the cell and, in a when, not
+    the pin that switches."""
+    text = text_of(first(group, key))
+    try:
+        tree = logic.parse(text)
+    except logic.ExpressionError as error:
+        raise LibertyError(f"{where}: {key} {error}") from None
+    unknown = sorted(logic.pins_of(tree) - set(inputs))
+    if unknown:
+        raise LibertyError(f'{where}: {key} "{text}" names {unknown[0]}, which is no input of the cell')
+    if switching in logic.pins_of(tree):
+        raise LibertyError(f'{where}: {key} "{text}" names {switching}, the pin that switches')
+    return tree
+
+
+def sense(tree, pin, condition=None, off=None):
+    """The timing_sense of tree in pin over the states where condition holds and off holds at neither level of
+    pin, or None where tree does not follow pin there."""
+    trees = [item for item in (tree, condition, off) if item is not None]
+    others = sorted(set().union(*(logic.pins_of(item) for item in trees)) - {pin})
+    moves = set()
+    for state in logic.states(others):
+        low, high = state | {pin: 0}, state | {pin: 1}
+        if condition is not None and not logic.evaluate(condition, low):
+            continue
+        if off is not None and (logic.evaluate(off, low) or logic.evaluate(off, high)):
+            continue
+        before, after = logic.evaluate(tree, low), logic.evaluate(tree, high)
+        if before != after:
+            moves.add("positive_unate" if after else "negative_unate")
+    return None if not moves else moves.pop() if len(moves) == 1 else "non_unate"
+
+
+def check_arc(timing, where, inputs, pin, function, off):
+    """An arc's pin, tables, when and sense against the output's function or three_state."""
+    related = text_of(timing["related_pin"])
+    if related not in inputs:
+        raise LibertyError(f"{where}: related_pin is {related}, which is no input of the cell")
+    kind = text_of(timing["timing_type"])
+    if kind != "combinational" and off is None:
+        raise LibertyError(f"{where}: {kind} timing on an output without three_state")
+    for table in DELAY_TABLES:
+        if not timing.get_groups(table):
+            raise LibertyError(f"{where}: no {table}")
+    condition = expression(timing, "when", where, inputs, related) if first(timing, "when") is not None else None
+    given = text_of(timing["timing_sense"])
+    if kind == "combinational":
+        found, key = sense(function, related, condition, off), "function"
+    else:
+        found, key = sense(off, related, condition), "three_state"
+        if kind == "three_state_enable":
+            found = OPPOSITE.get(found, found)
+    stated = f'{key} "{text_of(pin[key])}"'
+    held = f' where "{text_of(timing["when"])}" holds' if condition is not None else ""
+    if found is None:
+        raise LibertyError(f"{where}: {stated} does not follow {related}{held}")
+    if given != found:
+        raise LibertyError(f"{where}: timing_sense is {given}, but {stated} makes it {found}{held}")
+    return related, kind
+
+
+def check_output(pin, where, inputs, known):
+    """An output's function, three_state and arcs, and, for a cell of the cell table, its three_state against the
+    table's. The function is not compared with the table's: the Verilog model takes its logic from the table, and
+    the MUX2_X4 swap fault writes that model from a patched table beside the committed Liberty, which must
+    still read."""
+    name = text_of(pin.args[0])
+    if first(pin, "max_transition") is not None:
+        raise LibertyError(f"{where}: max_transition on an output")
+    function = expression(pin, "function", where, inputs)
+    off = expression(pin, "three_state", where, inputs) if first(pin, "three_state") is not None else None
+    if known is not None:
+        for key, table in (("three_state", known.three_state),):
+            found, wanted = first(pin, key), table.get(name)
+            if found is None and wanted:
+                raise LibertyError(f'{where}: no {key}, the cell table\'s is "{wanted}"')
+            if found is not None and text_of(found) != wanted:
+                stated = f'"{wanted}"' if wanted else "none"
+                raise LibertyError(f'{where}: {key} is "{text_of(found)}", the cell table\'s is {stated}')
+    for key in CHARGE:
+        if off is None and first(pin, key) is not None:
+            raise LibertyError(f"{where}: {key} on an output without three_state")
+        if off is not None and first(pin, key) is None:
+            raise LibertyError(f"{where}: no {key}")
+
+    # arcs, and an unconditioned one for every pin the output follows
+    timings = pin.get_groups("timing")
+    if not timings:
+        raise LibertyError(f"{where}: no timing")
+    plain = set()
+    for timing in timings:
+        arc = check_arc(timing, f"{where}: {label(timing)}", inputs, pin, function, off)
+        if first(timing, "when") is None:
+            plain.add(arc)
+    for related in inputs:
+        kinds = ["combinational"] if sense(function, related, off=off) else []
+        kinds += ["three_state_enable", "three_state_disable"] if off is not None and sense(off, related) else []
+        for kind in kinds:
+            if (related, kind) not in plain:
+                raise LibertyError(f"{where}: no {kind} timing from {related} without a when")
+
+    for power in pin.get_groups("internal_power"):
+        inner = f"{where}: {label(power)}"
+        if first(power, "related_pin") is None:
+            raise LibertyError(f"{inner}: no related_pin")
+        related = text_of(power["related_pin"])
+        if related not in inputs:
+            raise LibertyError(f"{inner}: related_pin is {related}, which is no input of the cell")
+        check_power(power, inner, inputs, related)
+
+
+def check_power(power, where, inputs, switching):
+    for table in POWER_TABLES:
+        if not power.get_groups(table):
+            raise LibertyError(f"{where}: no {table}")
+    if first(power, "when") is not None:
+        expression(power, "when", where, inputs, switching)
+
+
+def check_input(pin, where, inputs):
+    name = text_of(pin.args[0])
+    for key in ("function", "three_state", "max_capacitance"):
+        if first(pin, key) is not None:
+            raise LibertyError(f"{where}: {key} on an input")
+    if pin.get_groups("timing"):
+        raise LibertyError(f"{where}: timing on an input")
+    for power in pin.get_groups("internal_power"):
+        inner = f"{where}: {label(power)}"
+        if first(power, "related_pin") is not None:
+            raise LibertyError(f"{inner}: related_pin on an input")
+        check_power(power, inner, inputs, name)
+
+
+def check_against_table(where, pins, known):
+    """Pins and their directions of a cell of the cell table."""
+    table = {pin: "input" for pin in known.inputs} | {pin: "output" for pin in known.outputs}
+    for pin, direction in pins.items():
+        if pin not in table:
+            raise LibertyError(f"{where}: pin ({pin}): the cell table's {known.name} has no pin {pin}")
+        if direction != table[pin]:
+            raise LibertyError(f"{where}: pin ({pin}): direction is {direction}, the cell table's {pin} is an {table[pin]}")
+    for pin, direction in table.items():
+        if pin not in pins:
+            raise LibertyError(f"{where}: no pin ({pin}), which the cell table's {known.name} has as an {direction}")
+
+
+def check_cell(group, where):
+    """A cell's marks, leakage and pins as the writer writes them, and against the cell table where it is there."""
+    pins = {text_of(pin.args[0]): pin for pin in group.get_groups("pin")}
+    directions = {name: text_of(pin["direction"]) for name, pin in pins.items()}
+    inputs = [name for name, direction in directions.items() if direction == "input"]
+    known = cells.CELLS.get(text_of(group.args[0]))
+    if known is not None:
+        check_against_table(where, directions, known)
+
+    # marks: a cell without an output is kept from synthesis, and only a cell without pins is a filler
+    driven = "output" in directions.values()
+    for key in ("dont_touch", "dont_use"):
+        found = first(group, key)
+        if driven and found is not None:
+            raise LibertyError(f"{where}: {key} on a cell with an output")
+        if not driven and found is None:
+            raise LibertyError(f"{where}: no {key} on a cell without an output")
+        if not driven and text_of(found) != "true":
+            raise LibertyError(f"{where}: {key} is {text_of(found)} on a cell without an output")
+    found = first(group, "is_filler_cell")
+    if found is not None and pins:
+        raise LibertyError(f"{where}: is_filler_cell on a cell with pins")
+    if found is not None and text_of(found) != "true":
+        raise LibertyError(f"{where}: is_filler_cell is {text_of(found)}")
+    if known is not None and known.lef_class == SPACER and found is None:
+        raise LibertyError(f"{where}: no is_filler_cell, but the cell table's {known.name} is a filler ({SPACER})")
+    if known is not None and known.lef_class != SPACER and found is not None:
+        raise LibertyError(f"{where}: is_filler_cell, but the cell table's {known.name} is no filler")
+
+    # leakage
+    if not pins and (first(group, "cell_leakage_power") is not None or group.get_groups("leakage_power")):
+        raise LibertyError(f"{where}: leakage on a cell without pins")
+    for leakage in group.get_groups("leakage_power"):
+        if first(leakage, "when") is not None:
+            expression(leakage, "when", f"{where}: {label(leakage)}", inputs)
+
+    # pins
+    for name, pin in pins.items():
+        inner = f"{where}: {label(pin)}"
+        for key in PIN_REQUIRED[directions[name]]:
+            if first(pin, key) is None:
+                raise LibertyError(f"{inner}: no {key}")
+        if directions[name] == "input":
+            check_input(pin, inner, inputs)
+        else:
+            check_output(pin, inner, inputs, known)
+
+
 def check_library(library, where):
     """Fail on any group, attribute or value that the writer would not write."""
     templates = {(group.group_name, text_of(group.args[0])): group for group in library.groups
                  if group.group_name in VARIABLES and len(group.args) == 1}
     check_group(library, where, templates)
+    for cell in library.get_groups("cell"):
+        check_cell(cell, f"{where}: {label(cell)}")
     conditions = first(library, "default_operating_conditions")
     if conditions is not None and not library.get_groups("operating_conditions", text_of(conditions)):
         raise LibertyError(f"{where}: default_operating_conditions names no operating_conditions group")

@@ -143,12 +143,14 @@ def main(argv=None):
         unknown = [name for name in options.cells if name not in table.CELLS]
         if unknown:
             raise VerilogError(f"{unknown[0]} is not in the cell table")
+        # The reader refuses a cell of the cell table whose pins, directions, function or three_state differ from
+        # the table's, so each model's ports are its Liberty cell's.
         library = read_library(options.lib)
         name = Path(options.lib).name
         texts = {}
         for cell_name in options.cells:
             cell = table.CELLS[cell_name]
-            group = library_cell(library, cell.name, options.lib) if cell.inputs or cell.outputs else None
+            group = library_cell(library, cell.name, options.lib)
             try:
                 texts[cell.name] = module(cell, name, group)
             except (VerilogError, LibertyError) as error:

@@ -302,3 +302,204 @@ def test_any_negative_delay_fails(tmp_path, capsys):
     path = replaced(tmp_path, '"0.0163722', '"-0.001')
     returned, lines = said(capsys, "check: a cell_fall of -1 ps at the fastest slew fails", [path])
     assert returned == 1
+
+
+# meaning of cells, pins and arcs
+
+TT = ROOT / "lib" / "dp12t_tt_1p20V_25C.lib"
+
+
+def one_cell(name):
+    """The tt Liberty with the one cell."""
+    text = TT.read_text()
+    starts = [text.index(f"  cell ({cell}) {{") for cell in cells.CELLS]
+    start = text.index(f"  cell ({name}) {{")
+    end = min([at for at in starts if at > start], default=text.rindex("}"))
+    return text[:min(starts)] + text[start:end].rstrip("\n") + "\n}\n"
+
+
+@pytest.mark.parametrize("name", cells.CELLS)
+def test_each_committed_cell_reads_alone(tmp_path, capsys, name):
+    path = tmp_path / "case.lib"
+    path.write_text(one_cell(name))
+    returned, lines = said(capsys, f"check: {name} of the tt Liberty reads on its own", [path])
+    assert returned == 0 and lines == [f"liberty: {path}: 1 cells"]
+
+
+MUX_S = {when: f'related_pin : "S";\n        when : "{when}";\n        timing_sense : {sense};'
+         for when, sense in (("!D0&D1", "positive_unate"), ("D0&!D1", "negative_unate"))}
+PLAIN_S = 'related_pin : "S";\n        timing_sense : non_unate;'
+ENABLE = "timing_sense : positive_unate;\n        timing_type : three_state_enable;"
+DISABLE = "timing_sense : negative_unate;\n        timing_type : three_state_disable;"
+INV_POWER = 'internal_power () {\n        related_pin : "A";\n'
+ANTENNA_PIN = "      max_transition : 2.5074;\n    }\n"
+
+# (cell, text in its one-cell Liberty, replacement, what the one line says or None where the file must pass)
+MEANING = {
+    # limits
+    "area just above zero": ("INV_X4", "area : 14.5152;", "area : 0.0001;", None),
+    "area of zero": ("INV_X4", "area : 14.5152;", "area : 0;", "cell (INV_X4): area is 0, which is not above zero"),
+    "max_capacitance just above zero": ("INV_X4", "max_capacitance : 1.2;", "max_capacitance : 1e-06;", None),
+    "max_capacitance of zero": ("INV_X4", "max_capacitance : 1.2;", "max_capacitance : 0;",
+                                "pin (Y): max_capacitance is 0, which is not above zero"),
+    "max_transition of zero": ("INV_X4", "      max_transition : 2.5074;", "      max_transition : 0;",
+                               "pin (A): max_transition is 0, which is not above zero"),
+
+    # pins and their attributes
+    "related pin not in the cell": ("MUX2_X4", PLAIN_S, PLAIN_S.replace('"S"', '"Q"'), "related_pin is Q, which is no input of the cell"),
+    "related pin the output": ("MUX2_X4", PLAIN_S, PLAIN_S.replace('"S"', '"X"'), "related_pin is X, which is no input of the cell"),
+    "input renamed": ("INV_X4", "    pin (A) {\n      direction : input;", "    pin (B) {\n      direction : input;",
+                      "cell (INV_X4): pin (B): the cell table's INV_X4 has no pin B"),
+    "input removed": ("INV_X4", "    pin (A) {\n", None, "cell (INV_X4): no pin (A), which the cell table's INV_X4 has as an input"),
+    "output without function": ("INV_X4", '      function : "!A";\n', "", "pin (Y): no function"),
+    "output without max_capacitance": ("INV_X4", "      max_capacitance : 1.2;\n", "", "pin (Y): no max_capacitance"),
+    "output with max_transition": ("INV_X4", "      max_capacitance : 1.2;\n", "      max_capacitance : 1.2;\n      max_transition : 1;\n",
+                                   "pin (Y): max_transition on an output"),
+    "output with capacitance": ("INV_X4", "      max_capacitance : 1.2;\n", "      capacitance : 0.01;\n      max_capacitance : 1.2;\n",
+                                "pin (Y): capacitance on an output without three_state"),
+    "three-state output without rise_capacitance": ("EINV_X4", "      rise_capacitance : 0.0191513;\n", "",
+                                                    "pin (ZN): no rise_capacitance"),
+    "input without capacitance": ("INV_X4", "      capacitance : 0.0120994;\n", "", "pin (A): no capacitance"),
+    "input without max_transition": ("INV_X4", "      max_transition : 2.5074;\n", "", "pin (A): no max_transition"),
+    "input with max_capacitance": ("INV_X4", "      max_transition : 2.5074;\n", "      max_transition : 2.5074;\n      max_capacitance : 1;\n",
+                                   "pin (A): max_capacitance on an input"),
+    "function on an input": ("INV_X4", "      direction : input;\n", '      direction : input;\n      function : "!A";\n',
+                             "pin (A): function on an input"),
+    "three_state on an input": ("EINV_X4", "    pin (EN) {\n      direction : input;\n",
+                                '    pin (EN) {\n      direction : input;\n      three_state : "A";\n', "pin (EN): three_state on an input"),
+
+    # expressions
+    "function naming a pin the cell lacks": ("INV_X4", 'function : "!A";', 'function : "!Q";', 'pin (Y): function "!Q" names Q, which is no input'),
+    "function unbalanced": ("INV_X4", 'function : "!A";', 'function : "!(A";', "pin (Y): function '!(A': expected ), found the end"),
+    "function garbled": ("INV_X4", 'function : "!A";', 'function : "!A$";', "pin (Y): function cannot read '!A$' at '$'"),
+    "when naming a pin the cell lacks": ("MUX2_X4", 'when : "!D0&D1";\n        timing_sense', 'when : "!D0&Q";\n        timing_sense',
+                                         'when "!D0&Q" names Q, which is no input of the cell'),
+    "when naming the switching pin": ("MUX2_X4", 'when : "!D0&D1";\n        timing_sense', 'when : "!D0&S";\n        timing_sense',
+                                      'when "!D0&S" names S, the pin that switches'),
+    "leakage when naming a pin the cell lacks": ("INV_X4", 'value : 149.924;\n      when : "!A";', 'value : 149.924;\n      when : "!Q";',
+                                                 'leakage_power (when !Q): when "!Q" names Q'),
+    "power when naming its own input": ("EINV_X4", 'internal_power () {\n        when : "!EN";', 'internal_power () {\n        when : "!A";',
+                                        'pin (A): internal_power (when !A): when "!A" names A, the pin that switches'),
+
+    # arcs
+    "output without timing": ("INV_X4", "      timing () {\n", None, "pin (Y): no timing"),
+    "arc without cell_rise": ("INV_X4", "        cell_rise (delay_7x7) {\n", None, "timing (related_pin A, timing_type combinational): no cell_rise"),
+    "arc without fall_transition": ("INV_X4", "        fall_transition (delay_7x7) {\n", None, "no fall_transition"),
+    "power without fall_power": ("INV_X4", "        fall_power (energy_7x7) {\n", None, "internal_power (related_pin A): no fall_power"),
+    "timing on an input": ("INV_X4", "      max_transition : 2.5074;\n    }\n  }", "      max_transition : 2.5074;\n"
+                           "      timing () {\n        related_pin : \"A\";\n        timing_sense : negative_unate;\n"
+                           "        timing_type : combinational;\n      }\n    }\n  }", "pin (A): timing on an input"),
+    "enable arc without three_state": ("INV_X4", "timing_type : combinational;", "timing_type : three_state_enable;",
+                                       "three_state_enable timing on an output without three_state"),
+    "no arc from S without a when": ("MUX2_X4", f"      timing () {{\n        {PLAIN_S}", None, "pin (X): no combinational timing from S without a when"),
+    "no arc from S": ("MUX2_X4 without S arcs", "      timing () {\n        related_pin : \"S\";", None, "pin (X): no combinational timing from S"),
+    "no disable arc": ("EINV_X4", f"      timing () {{\n        related_pin : \"EN\";\n        {DISABLE}", None,
+                       "pin (ZN): no three_state_disable timing from EN without a when"),
+    "output power without related_pin": ("INV_X4", INV_POWER, "internal_power () {\n", "pin (Y): internal_power: no related_pin"),
+    "input power with related_pin": ("EINV_X4", 'internal_power () {\n        when : "!EN";',
+                                     'internal_power () {\n        related_pin : "EN";\n        when : "!EN";',
+                                     "pin (A): internal_power (related_pin EN, when !EN): related_pin on an input"),
+
+    # senses, each way
+    "inverter negative_unate": ("INV_X4", "timing_sense : negative_unate;", "timing_sense : negative_unate;", None),
+    "inverter positive_unate": ("INV_X4", "timing_sense : negative_unate;", "timing_sense : positive_unate;",
+                                'timing_sense is positive_unate, but function "!A" makes it negative_unate'),
+    "inverter non_unate": ("INV_X4", "timing_sense : negative_unate;", "timing_sense : non_unate;",
+                           'timing_sense is non_unate, but function "!A" makes it negative_unate'),
+    "select with D1 high negative_unate": ("MUX2_X4", MUX_S["!D0&D1"], MUX_S["!D0&D1"].replace("positive", "negative"),
+                                           'timing_sense is negative_unate, but function "(S&D1)|(!S&D0)" makes it positive_unate '
+                                           'where "!D0&D1" holds'),
+    "select with D0 high positive_unate": ("MUX2_X4", MUX_S["D0&!D1"], MUX_S["D0&!D1"].replace("negative", "positive"),
+                                           'timing_sense is positive_unate, but function "(S&D1)|(!S&D0)" makes it negative_unate '
+                                           'where "D0&!D1" holds'),
+    "select positive_unate": ("MUX2_X4", PLAIN_S, PLAIN_S.replace("non_unate", "positive_unate"),
+                              'timing_sense is positive_unate, but function "(S&D1)|(!S&D0)" makes it non_unate'),
+    "select where it moves nothing": ("MUX2_X4", MUX_S["!D0&D1"], MUX_S["!D0&D1"].replace("!D0&D1", "D0&D1"),
+                                      'function "(S&D1)|(!S&D0)" does not follow S where "D0&D1" holds'),
+    "enable negative_unate": ("EINV_X4", ENABLE, ENABLE.replace("positive", "negative"),
+                              'timing_sense is negative_unate, but three_state "!EN" makes it positive_unate'),
+    "disable positive_unate": ("EINV_X4", DISABLE, DISABLE.replace("negative", "positive"),
+                               'timing_sense is positive_unate, but three_state "!EN" makes it negative_unate'),
+
+    # marks and leakage
+    "dont_use on a logic cell": ("INV_X4", "area : 14.5152;", "area : 14.5152;\n    dont_use : true;", "cell (INV_X4): dont_use on a cell with an output"),
+    "dont_touch on a logic cell": ("INV_X4", "area : 14.5152;", "area : 14.5152;\n    dont_touch : true;",
+                                   "cell (INV_X4): dont_touch on a cell with an output"),
+    "antenna without dont_use": ("ANTENNA", "    dont_use : true;\n", "", "cell (ANTENNA): no dont_use on a cell without an output"),
+    "antenna dont_touch false": ("ANTENNA", "dont_touch : true;", "dont_touch : false;",
+                                 "cell (ANTENNA): dont_touch is false on a cell without an output"),
+    "filler mark on a logic cell": ("INV_X4", "area : 14.5152;", "area : 14.5152;\n    is_filler_cell : true;",
+                                    "cell (INV_X4): is_filler_cell on a cell with pins"),
+    "filler without its mark": ("FILL1", "    is_filler_cell : true;\n", "", "cell (FILL1): no is_filler_cell, but the cell table's FILL1 is a filler"),
+    "filler mark false": ("FILL1", "is_filler_cell : true;", "is_filler_cell : false;", "cell (FILL1): is_filler_cell is false"),
+    "filler mark on the tap": ("TAP", "dont_use : true;", "dont_use : true;\n    is_filler_cell : true;",
+                               "cell (TAP): is_filler_cell, but the cell table's TAP is no filler"),
+    "leakage of a cell without pins": ("TAP", "area : 4.8384;", "area : 4.8384;\n    cell_leakage_power : 1;",
+                                       "cell (TAP): leakage on a cell without pins"),
+
+    # the cell table
+    "antenna without its pin": ("ANTENNA", "    pin (A) {", "    pin (B) {", "cell (ANTENNA): pin (B): the cell table's ANTENNA has no pin B"),
+    "antenna pin an output": ("ANTENNA", "direction : input;", "direction : output;",
+                              "cell (ANTENNA): pin (A): direction is output, the cell table's A is an input"),
+    "three-state driver without three_state": ("EINV_X4", '      three_state : "!EN";\n', "",
+                                               'pin (ZN): no three_state, the cell table\'s is "!EN"'),
+    "inverter with three_state": ("INV_X4", '      function : "!A";\n', '      function : "!A";\n      three_state : "0";\n',
+                                  'pin (Y): three_state is "0", the cell table\'s is none'),
+    "three-state driver of other function": ("EINV_X4", 'function : "!A";', 'function : "A";',
+                                             'timing_sense is negative_unate, but function "A" makes it positive_unate'),
+    "inverter as a buffer": ("INV_X4", 'function : "!A";', 'function : "A";',
+                             'pin (Y): timing (related_pin A, timing_type combinational): timing_sense is negative_unate, '
+                             'but function "A" makes it positive_unate'),
+
+    # a cell outside the cell table
+    "inverter renamed": ("INV_X4 as nokit", "area : 14.5152;", "area : 14.5152;", None),
+    "inverter renamed with function naming a pin it lacks": ("INV_X4 as nokit", 'function : "!A";', 'function : "!Q";',
+                                                             'cell (nokit): pin (Y): function "!Q" names Q, which is no input of the cell'),
+    "inverter renamed without its input": ("INV_X4 as nokit", "    pin (A) {\n", None,
+                                           'cell (nokit): leakage_power (when !A): when "!A" names A, which is no input of the cell'),
+    "inverter renamed as a buffer": ("INV_X4 as nokit", 'function : "!A";', 'function : "A";',
+                                     'cell (nokit): pin (Y): timing (related_pin A, timing_type combinational): timing_sense is negative_unate, '
+                                     'but function "A" makes it positive_unate'),
+    "inverter renamed with dont_use": ("INV_X4 as nokit", "area : 14.5152;", "area : 14.5152;\n    dont_use : true;",
+                                       "cell (nokit): dont_use on a cell with an output"),
+    "three-state driver renamed": ("EINV_X4 as nokit", "area : 33.8688;", "area : 33.8688;", None),
+    "three-state driver renamed without three_state": ("EINV_X4 as nokit", '      three_state : "!EN";\n', "",
+                                                       "cell (nokit): pin (ZN): capacitance on an output without three_state"),
+    "antenna renamed": ("ANTENNA as nokit", "area : 4.8384;", "area : 4.8384;", None),
+    "antenna renamed with its pin an output": ("ANTENNA as nokit", "direction : input;", "direction : output;",
+                                               "cell (nokit): dont_touch on a cell with an output"),
+    "antenna renamed with a filler mark": ("ANTENNA as nokit", "dont_use : true;", "dont_use : true;\n    is_filler_cell : true;",
+                                           "cell (nokit): is_filler_cell on a cell with pins"),
+    "tap renamed": ("TAP as nokit", "area : 4.8384;", "area : 4.8384;", None),
+    "filler renamed without its mark": ("FILL1 as nokit", "    is_filler_cell : true;\n", "", None),
+}
+
+
+def without_group(text, opening):
+    """text less the group whose first line begins with opening, down to its closing brace."""
+    start = text.index(opening)
+    indent = opening[:len(opening) - len(opening.lstrip(" "))]
+    end = text.index(f"\n{indent}}}\n", start) + len(indent) + 3
+    return text[:start] + text[end:]
+
+
+@pytest.mark.parametrize("case", MEANING)
+def test_meaning_of_cell(tmp_path, capsys, case):
+    cell, old, new, message = MEANING[case]
+    name, _, rename = cell.partition(" as ")
+    text = one_cell(name.split()[0])
+    if name.endswith("without S arcs"):
+        while text.count(old) > 1:
+            text = without_group(text, old)
+    assert text.count(old) == 1, old
+    text = without_group(text, old) if new is None else text.replace(old, new)
+    if rename:
+        text = text.replace(f"cell ({name}) {{", f"cell ({rename}) {{")
+    path = tmp_path / "case.lib"
+    path.write_text(text)
+    returned, lines = said(capsys, f"check: {name}, {case}, {'fails with ' + repr(message) if message else 'reads'}", [path])
+    assert len(lines) == 1
+    if message is None:
+        assert returned == 0 and lines == [f"liberty: {path}: 1 cells"]
+    else:
+        assert returned == 1 and lines[0].startswith(f"liberty: FAILED: {path}: ") and message in lines[0]

@@ -7,12 +7,14 @@ import sys
 from pathlib import Path
 
 import pytest
+from liberty.parser import parse_liberty
 
 from dp12t import cells, liberty, verilog
 from test_liberty import CORNER, three_state_entry
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "lib" / "dp12t_tt_1p20V_25C.lib"
+ANTENNA_WITHOUT_INPUT = ROOT / "tests" / "cases" / "cells" / "antenna_without_input.patch"
 PATH = re.compile(r"\((\w+)\s*=>\s*(\w+)\)\s*=\s*\(([^)]*)\);")
 # Verilog's six delays of a three-state path, by the Liberty table each comes from
 SIX = [("three_state_enable", "cell_rise"), ("three_state_enable", "cell_fall"), ("three_state_disable", "cell_rise"),
@@ -81,7 +83,10 @@ def test_missing_arc_fails(tmp_path):
     entry["pins"]["ZN"]["timing"] = [arc for arc in entry["pins"]["ZN"]["timing"] if arc["type"] != "three_state_disable"]
     path = tmp_path / "case.lib"
     liberty.write(path, CORNER, [entry])
-    library_cell = verilog.library_cell(liberty.read_library(path), "EINV_X4", path)
+    print("check: EINV_X4 without its disable arc is refused by the reader, and by the writer given the unchecked cell")
+    with pytest.raises(liberty.LibertyError, match="pin \\(ZN\\): no three_state_disable timing from EN without a when"):
+        liberty.read_library(path)
+    library_cell = verilog.library_cell(parse_liberty(path.read_text()), "EINV_X4", path)
     with pytest.raises(verilog.VerilogError, match="three_state_disable"):
         verilog.module(cells.CELLS["EINV_X4"], path.name, library_cell)
 
@@ -150,3 +155,33 @@ def test_delay_at_the_models_point_not_below_zero(tmp_path, value, good):
         assert done.returncode == 1 and not (tmp_path / "out").exists()
         assert done.stderr == (f"verilog: FAILED: {path}: cell INV_X4: cell_rise of the arc from A is -1e-06 ns at slew 0.33 ns and load 0.048 pF, "
                                "and a path delay in a specify block cannot be negative\n")
+
+
+def test_cell_table_without_the_liberty_pin_fails(tmp_path):
+    print("check: with A taken out of ANTENNA's cell-table entry, the writer of a copy refuses the Liberty cell that has A")
+    assert "deliberate bad input" in ANTENNA_WITHOUT_INPUT.read_text().splitlines()[0].lower()
+    assert shutil.which("patch"), "patch is not installed, so the cell table cannot be changed"
+    project = tmp_path / "project"
+    shutil.copytree(ROOT / "dp12t", project / "dp12t", ignore=shutil.ignore_patterns("__pycache__"))
+
+    def write(output):
+        done = subprocess.run([sys.executable, "-m", "dp12t.verilog", "ANTENNA", "--lib", str(LIBRARY), "--output", str(output)],
+                              cwd=project, env=dict(os.environ, PYTHONPATH=str(project)), capture_output=True, text=True)
+        print(done.stdout, done.stderr, sep="")
+        return done
+
+    # the copy as it stands writes ANTENNA
+    assert write(tmp_path / "before").returncode == 0
+    assert (tmp_path / "before" / "ANTENNA.v").read_text() == (ROOT / "verilog" / "ANTENNA.v").read_text()
+
+    # change the copy's cell table
+    applied = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(ANTENNA_WITHOUT_INPUT)], cwd=project,
+                             capture_output=True, text=True)
+    print(applied.stdout, applied.stderr, sep="")
+    assert applied.returncode == 0
+
+    done = write(tmp_path / "after")
+    lines = [line for line in (done.stdout + done.stderr).splitlines() if line.strip()]
+    assert done.returncode == 1 and len(lines) == 1
+    assert lines[0] == f"verilog: FAILED: {LIBRARY}: cell (ANTENNA): pin (A): the cell table's ANTENNA has no pin A"
+    assert not (tmp_path / "after").exists()

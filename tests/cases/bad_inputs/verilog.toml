@@ -13,7 +13,7 @@ says = "cell (INV_X4): pin (Y): timing (related_pin A, timing_type combinational
 [[case]]
 name = "verilog_cut_mid_table"
 command = "{python} -m dp12t.verilog FA_X2 INV_X4 --lib tests/cases/verilog/cut.lib --output {output}"
-says = "cut.lib: cannot parse: Error on line 196"
+says = "cut.lib: cannot parse: Error on line 197"
 
 [[case]]
 name = "verilog_row_deleted"
@@ -34,3 +34,28 @@ says = "time_unit_ps.lib: time_unit is 1ps, not 1ns"
 name = "verilog_cell_missing_from_the_file"
 command = "{python} -m dp12t.verilog FA_X2 MUX2_X4 --lib tests/cases/verilog/two_cells.lib --output {output}"
 says = "tests/cases/verilog/two_cells.lib has no cell MUX2_X4"
+
+[[case]]
+name = "verilog_related_pin_not_in_the_cell"
+command = "{python} -m dp12t.verilog MUX2_X4 --lib tests/cases/liberty/mux2_x4_related_q.lib --output {output}"
+says = "verilog: FAILED: tests/cases/liberty/mux2_x4_related_q.lib: cell (MUX2_X4): pin (X): timing (related_pin Q, timing_type combinational): related_pin is Q, which is no input of the cell"
+
+[[case]]
+name = "verilog_related_pin_is_the_output"
+command = "{python} -m dp12t.verilog MUX2_X4 --lib tests/cases/liberty/mux2_x4_related_x.lib --output {output}"
+says = "verilog: FAILED: tests/cases/liberty/mux2_x4_related_x.lib: cell (MUX2_X4): pin (X): timing (related_pin X, timing_type combinational): related_pin is X, which is no input of the cell"
+
+[[case]]
+name = "verilog_no_arc_without_a_when"
+command = "{python} -m dp12t.verilog MUX2_X4 --lib tests/cases/liberty/mux2_x4_no_plain_s.lib --output {output}"
+says = "verilog: FAILED: tests/cases/liberty/mux2_x4_no_plain_s.lib: cell (MUX2_X4): pin (X): no combinational timing from S without a when"
+
+[[case]]
+name = "verilog_input_pin_removed"
+command = "{python} -m dp12t.verilog INV_X4 --lib tests/cases/liberty/inv_x4_no_input.lib --output {output}"
+says = "verilog: FAILED: tests/cases/liberty/inv_x4_no_input.lib: cell (INV_X4): no pin (A), which the cell table's INV_X4 has as an input"
+
+[[case]]
+name = "verilog_cell_without_pins_missing_from_the_file"
+command = "{python} -m dp12t.verilog TAP --lib tests/cases/verilog/two_cells.lib --output {output}"
+says = "verilog: FAILED: tests/cases/verilog/two_cells.lib has no cell TAP"

@@ -27,6 +27,7 @@ library (two_cells) {
     pin (CO) {
       direction : output;
       function : "(A&B)|(CI&(A|B))";
+      max_capacitance : 0.048;
         timing () {
           related_pin : "A";
           when : "B&!CI";

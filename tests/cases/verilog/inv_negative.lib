@@ -27,6 +27,7 @@ library (two_cells) {
     pin (CO) {
       direction : output;
       function : "(A&B)|(CI&(A|B))";
+      max_capacitance : 0.048;
         timing () {
           related_pin : "A";
           when : "B&!CI";
@@ -258,6 +259,97 @@ library (two_cells) {
     pin (S) {
       direction : output;
       function : "A^B^CI";
+      max_capacitance : 0.048;
+        timing () {
+          related_pin : "A";
+          timing_sense : non_unate;
+          timing_type : combinational;
+          cell_rise (delay_4x4) {
+            index_1 ("0.02, 0.1, 0.17, 0.33");
+            index_2 ("0.002, 0.008, 0.02, 0.048");
+            values ( \
+              "5.01, 5.02, 5.03, 5.04", \
+              "5.11, 5.12, 5.13, 5.14", \
+              "5.21, 5.22, 5.23, 5.24", \
+              "5.31, 5.32, 5.33, 5.34" \
+            );
+          }
+          rise_transition (delay_4x4) {
+            index_1 ("0.02, 0.1, 0.17, 0.33");
+            index_2 ("0.002, 0.008, 0.02, 0.048");
+            values ( \
+              "5.01, 5.02, 5.03, 5.04", \
+              "5.11, 5.12, 5.13, 5.14", \
+              "5.21, 5.22, 5.23, 5.24", \
+              "5.31, 5.32, 5.33, 5.34" \
+            );
+          }
+          cell_fall (delay_4x4) {
+            index_1 ("0.02, 0.1, 0.17, 0.33");
+            index_2 ("0.002, 0.008, 0.02, 0.048");
+            values ( \
+              "6.01, 6.02, 6.03, 6.04", \
+              "6.11, 6.12, 6.13, 6.14", \
+              "6.21, 6.22, 6.23, 6.24", \
+              "6.31, 6.32, 6.33, 6.34" \
+            );
+          }
+          fall_transition (delay_4x4) {
+            index_1 ("0.02, 0.1, 0.17, 0.33");
+            index_2 ("0.002, 0.008, 0.02, 0.048");
+            values ( \
+              "6.01, 6.02, 6.03, 6.04", \
+              "6.11, 6.12, 6.13, 6.14", \
+              "6.21, 6.22, 6.23, 6.24", \
+              "6.31, 6.32, 6.33, 6.34" \
+            );
+          }
+        }
+        timing () {
+          related_pin : "B";
+          timing_sense : non_unate;
+          timing_type : combinational;
+          cell_rise (delay_4x4) {
+            index_1 ("0.02, 0.1, 0.17, 0.33");
+            index_2 ("0.002, 0.008, 0.02, 0.048");
+            values ( \
+              "5.01, 5.02, 5.03, 5.04", \
+              "5.11, 5.12, 5.13, 5.14", \
+              "5.21, 5.22, 5.23, 5.24", \
+              "5.31, 5.32, 5.33, 5.34" \
+            );
+          }
+          rise_transition (delay_4x4) {
+            index_1 ("0.02, 0.1, 0.17, 0.33");
+            index_2 ("0.002, 0.008, 0.02, 0.048");
+            values ( \
+              "5.01, 5.02, 5.03, 5.04", \
+              "5.11, 5.12, 5.13, 5.14", \
+              "5.21, 5.22, 5.23, 5.24", \
+              "5.31, 5.32, 5.33, 5.34" \
+            );
+          }
+          cell_fall (delay_4x4) {
+            index_1 ("0.02, 0.1, 0.17, 0.33");
+            index_2 ("0.002, 0.008, 0.02, 0.048");
+            values ( \
+              "6.01, 6.02, 6.03, 6.04", \
+              "6.11, 6.12, 6.13, 6.14", \
+              "6.21, 6.22, 6.23, 6.24", \
+              "6.31, 6.32, 6.33, 6.34" \
+            );
+          }
+          fall_transition (delay_4x4) {
+            index_1 ("0.02, 0.1, 0.17, 0.33");
+            index_2 ("0.002, 0.008, 0.02, 0.048");
+            values ( \
+              "6.01, 6.02, 6.03, 6.04", \
+              "6.11, 6.12, 6.13, 6.14", \
+              "6.21, 6.22, 6.23, 6.24", \
+              "6.31, 6.32, 6.33, 6.34" \
+            );
+          }
+        }
         timing () {
           related_pin : "CI";
           timing_sense : non_unate;
@@ -307,14 +399,23 @@ library (two_cells) {
     pin (A) {
       direction : input;
       capacitance : 0.0134;
+      rise_capacitance : 0.0134;
+      fall_capacitance : 0.0134;
+      max_transition : 0.33;
     }
     pin (B) {
       direction : input;
       capacitance : 0.013;
+      rise_capacitance : 0.013;
+      fall_capacitance : 0.013;
+      max_transition : 0.33;
     }
     pin (CI) {
       direction : input;
       capacitance : 0.0099;
+      rise_capacitance : 0.0099;
+      fall_capacitance : 0.0099;
+      max_transition : 0.33;
     }
   }
   cell (INV_X4) {
@@ -322,6 +423,7 @@ library (two_cells) {
     pin (Y) {
       direction : output;
       function : "!A";
+      max_capacitance : 0.048;
         timing () {
           related_pin : "A";
           timing_sense : negative_unate;
@@ -371,6 +473,9 @@ library (two_cells) {
     pin (A) {
       direction : input;
       capacitance : 0.012;
+      rise_capacitance : 0.012;
+      fall_capacitance : 0.012;
+      max_transition : 0.33;
     }
   }
 }
