@@ -1,5 +1,6 @@
 # LEF writer
 import argparse
+import os
 import sys
 
 import klayout.db as db
@@ -46,9 +47,24 @@ def rect_lines(region, indent):
     return sorted(lines)
 
 
+# the HEADER record that opens every GDS stream
+GDS_HEADER = b"\x00\x06\x00\x02"
+
+
 def read_cell(path, name):
+    if os.path.isdir(path):
+        raise LefError(f"{path} is a folder, not a GDS file")
+    if not os.path.isfile(path):
+        raise LefError(f"no GDS file {path}")
+    with open(path, "rb") as handle:
+        if handle.read(len(GDS_HEADER)) != GDS_HEADER:
+            raise LefError(f"{path} is not a GDS file")
     layout = db.Layout()
-    layout.read(path)
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        said = " ".join(str(error).split()).removesuffix(" in Layout.read")
+        raise LefError(f"{path} cannot be read: {said}") from None
     cell = layout.cell(name)
     if cell is None:
         raise LefError(f"{path} has no cell {name}")
@@ -64,7 +80,7 @@ def region_of(layout, cell, pair):
 
 def pin_regions(layout, cell):
     """Return each labelled pin's Metal1 pin shapes, keyed by the label."""
-    pins = region_of(layout, cell, t.METAL1_PIN)
+    pins = region_of(layout, cell, t.METAL1_PIN).merged()
     index = layout.find_layer(*t.METAL1_TEXT)
     if index is None:
         raise LefError(f"{cell.name} has no pin labels on Metal1 text")
@@ -79,6 +95,16 @@ def pin_regions(layout, cell):
             raise LefError(f"{cell.name}: label {label.string} is on no pin shape")
         found.setdefault(label.string, db.Region())
         found[label.string] += touched
+
+    # refuse two names on one pin shape, which the abstract would short
+    names = sorted(found)
+    for first, name in enumerate(names):
+        for other in names[first + 1:]:
+            shared = found[name] & found[other]
+            if not shared.is_empty():
+                centre = shared.bbox().center()
+                raise LefError(f"{cell.name}: labels {name} and {other} sit on one pin shape, "
+                               f"at ({microns(centre.x)}, {microns(centre.y)}) um")
     return found
 
 
@@ -121,6 +147,21 @@ def net_layers(layout, cell):
     return l2n, dict(activ=activ, poly=poly, metal1=metal1, junction=junction)
 
 
+def pin_net(l2n, metal1, dbu, name, pin, region):
+    """The one net under every rectangle of a pin's shapes."""
+    nets = {}
+    for piece in region.decompose_trapezoids_to_region().each():
+        # the centre of a rectangle of the pin, which lies on its metal where a bent pin's bounding box may not
+        centre = piece.bbox().center()
+        net = l2n.probe_net(metal1, db.DPoint(centre.x * dbu, centre.y * dbu))
+        if net is None:
+            raise LefError(f"{name}: pin {pin} lies on no Metal1 net")
+        nets[net.cluster_id] = net
+    if len(nets) > 1:
+        raise LefError(f"{name}: pin {pin} has shapes on {len(nets)} unconnected Metal1 nets")
+    return next(iter(nets.values()))
+
+
 def antenna_areas(layout, cell, pins):
     """{pin: (gate area, diffusion area)} in nm2 of each signal pin's net.
 
@@ -128,20 +169,36 @@ def antenna_areas(layout, cell, pins):
     GatPoly, which is the drain of an output and the diode of ANTENNA."""
     l2n, layers = net_layers(layout, cell)
     found = {}
+    owners = {}
     for pin, region in pins.items():
+        net = pin_net(l2n, layers["metal1"], layout.dbu, cell.name, pin, region)
+        if net.cluster_id in owners:
+            raise LefError(f"{cell.name}: pins {' and '.join(sorted((owners[net.cluster_id], pin)))} lie on one net")
+        owners[net.cluster_id] = pin
         if pin in (cells.SUPPLY, cells.GROUND):
             continue
-        # the centre of a rectangle of the pin, which lies on its metal where a bent pin's bounding box may not
-        centre = next(region.decompose_trapezoids_to_region().each()).bbox().center()
-        net = l2n.probe_net(layers["metal1"], db.DPoint(centre.x * layout.dbu, centre.y * layout.dbu))
-        if net is None:
-            raise LefError(f"{cell.name}: pin {pin} lies on no Metal1 net")
         gates = l2n.shapes_of_net(net, layers["poly"], True) & layers["activ"]
         diffusion = l2n.shapes_of_net(net, layers["junction"], True)
         found[pin] = (gates.merged().area(), diffusion.merged().area())
         if found[pin] == (0, 0):
             raise LefError(f"{cell.name}: pin {pin} reaches no gate and no diffusion")
     return found
+
+
+def check_reach(entry, areas):
+    """Refuse an input without a gate or an output without a drain, as exchanged labels give.
+
+    The input of an antenna cell reaches its diode in place of a gate."""
+    diode = entry.lef_class == "CORE ANTENNACELL"
+    for pin in entry.inputs:
+        gate, diffusion = areas[pin]
+        if diode and not diffusion:
+            raise LefError(f"{entry.name}: input {pin} reaches no diode")
+        if not diode and not gate:
+            raise LefError(f"{entry.name}: input {pin} reaches no gate")
+    for pin in entry.outputs:
+        if not areas[pin][1]:
+            raise LefError(f"{entry.name}: output {pin} reaches no drain")
 
 
 def antenna_lines(gate, diffusion, indent):
@@ -155,8 +212,16 @@ def antenna_lines(gate, diffusion, indent):
 
 
 def cell_lef(path, name):
-    entry = cells.CELLS[name]
     layout, cell = read_cell(path, name)
+    try:
+        return abstract(layout, cell, cells.CELLS[name])
+    except LefError as error:
+        raise LefError(f"{path}: {error}") from None
+
+
+def abstract(layout, cell, entry):
+    """The MACRO of one cell."""
+    name = entry.name
     outline = region_of(layout, cell, t.PRBOUNDARY).bbox()
     if outline.empty():
         raise LefError(f"{name} has no prBoundary")
@@ -175,6 +240,7 @@ def cell_lef(path, name):
         "  SITE dp12t_site ;",
     ]
     antenna = antenna_areas(layout, cell, pins)
+    check_reach(entry, antenna)
     order = list(entry.inputs) + list(entry.outputs) + [cells.SUPPLY, cells.GROUND]
     for pin in order:
         lines.append(f"  PIN {pin}")
@@ -210,44 +276,91 @@ def cell_lef(path, name):
     return "\n".join(lines) + "\n"
 
 
-def write_cell(gds, name, path):
-    text = f"# {name}, generated by dp12t/lef.py from its finished GDS\n" + 'VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n\n' + cell_lef(gds, name) + "\nEND LIBRARY\n"
-    with open(path, "w") as handle:
-        handle.write(text)
+def cell_text(gds, name):
+    header = (f"# {name}, generated by dp12t/lef.py from its finished GDS\n"
+              'VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n\n')
+    return header + cell_lef(gds, name) + "\nEND LIBRARY\n"
 
 
-def write_site(path):
-    with open(path, "w") as handle:
-        handle.write(SITE_LEF.format(width=t.SITE_WIDTH * t.DBU, height=t.ROW_HEIGHT * t.DBU))
+def site_text():
+    return SITE_LEF.format(width=t.SITE_WIDTH * t.DBU, height=t.ROW_HEIGHT * t.DBU)
 
 
-def write_tracks(path):
+def tracks_text():
     lines = ["# dp12t routing tracks, generated by dp12t/lef.py"]
     for name in TRACK_LAYERS:
         lines.append(
             f"make_tracks {name} -x_offset {microns(t.M2_OFFSET)} -x_pitch {microns(t.M2_PITCH)}"
             f" -y_offset 0.000 -y_pitch {microns(t.TRACK_PITCH)}"
         )
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
+    return "\n".join(lines) + "\n"
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        # one line in place of argparse's usage and error
+        raise LefError(message)
+
+
+def check_output(argument, path):
+    """Refuse an output that is a folder or lies in no existing folder."""
+    if not path:
+        raise LefError(f"{argument} names no file")
+    if os.path.isdir(path):
+        raise LefError(f"{argument} {path} is a folder, not a file")
+    folder = os.path.dirname(path) or "."
+    if not os.path.isdir(folder):
+        raise LefError(f"{argument} {path} lies in a folder that does not exist")
+
+
+def outputs(arguments):
+    """(argument, path, text maker) of every file to write, with each argument checked."""
+    found = []
+    if arguments.site is not None:
+        found.append(("--site", arguments.site, site_text))
+    if arguments.tracks is not None:
+        found.append(("--tracks", arguments.tracks, tracks_text))
+    for name, gds, lef in arguments.cell:
+        if name not in cells.CELLS:
+            raise LefError(f"--cell {name} is not a cell of dp12t/cells.py")
+        if os.path.abspath(lef) == os.path.abspath(gds):
+            raise LefError(f"--cell {name} would write its LEF over its own GDS {gds}")
+        found.append((f"--cell {name} LEF", lef, lambda gds=gds, name=name: cell_text(gds, name)))
+    if not found:
+        raise LefError("nothing to write: give --cell NAME GDS LEF, --site LEF or --tracks TCL")
+
+    seen = {}
+    for argument, path, _ in found:
+        if os.path.abspath(path) in seen:
+            raise LefError(f"{seen[os.path.abspath(path)]} and {argument} both write {path}")
+        seen[os.path.abspath(path)] = argument
+    for argument, path, _ in found:
+        check_output(argument, path)
+    return found
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="write LEF abstracts from finished GDS")
+    parser = Parser(description="write LEF abstracts from finished GDS")
     parser.add_argument("--site", metavar="LEF", help="write the site LEF")
     parser.add_argument("--tracks", metavar="TCL", help="write the routing tracks for OpenROAD")
     parser.add_argument("--cell", nargs=3, action="append", default=[], metavar=("NAME", "GDS", "LEF"))
-    arguments = parser.parse_args(argv)
     try:
-        if arguments.site:
-            write_site(arguments.site)
-        if arguments.tracks:
-            write_tracks(arguments.tracks)
-        for name, gds, lef in arguments.cell:
-            print(f"lef: {name}")
-            write_cell(gds, name, lef)
-    except (LefError, KeyError, RuntimeError) as error:
+        arguments = parser.parse_args(argv)
+
+        # read every input before anything is written
+        texts = [(path, make()) for _, path, make in outputs(arguments)]
+        for path, text in texts:
+            try:
+                t.write_text(path, text)
+            except OSError as error:
+                raise LefError(f"{path} cannot be written: {error.strerror}") from None
+            print(f"lef: wrote {path}")
+    except LefError as error:
         print(f"lef: {error}", file=sys.stderr)
+        return 1
+    except RuntimeError as error:
+        # klayout raises RuntimeError with its own message, which may span lines
+        print(f"lef: klayout: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
     return 0
 

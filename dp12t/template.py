@@ -156,6 +156,19 @@ def write(layout, path):
     os.replace(temporary, path)
 
 
+def unwritable(path):
+    """Why a file or folder cannot be made at path, or None: the nearest existing folder above it
+    must be a folder that can be written."""
+    existing = os.path.dirname(path) or "."
+    while not os.path.exists(existing):
+        existing = os.path.dirname(existing) or "."
+    if not os.path.isdir(existing):
+        return f"lies under {existing}, which is a file, not a folder"
+    if not os.access(existing, os.W_OK | os.X_OK):
+        return f"lies under {existing}, which cannot be written"
+    return None
+
+
 def write_text(path, text):
     temporary = replaced(path)
     with open(temporary, "w") as handle:

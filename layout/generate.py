@@ -54,13 +54,9 @@ def check_output(output):
     """Refuse an output that is a folder or whose folder cannot be made, before anything is written."""
     if os.path.isdir(output):
         raise SystemExit(f"generate: --output {output} is a folder, not a GDS file")
-    existing = os.path.dirname(output) or "."
-    while not os.path.exists(existing):
-        existing = os.path.dirname(existing) or "."
-    if not os.path.isdir(existing):
-        raise SystemExit(f"generate: --output {output} lies under {existing}, which is a file, not a folder")
-    if not os.access(existing, os.W_OK | os.X_OK):
-        raise SystemExit(f"generate: --output {output} lies under {existing}, which cannot be written")
+    reason = template.unwritable(output)
+    if reason:
+        raise SystemExit(f"generate: --output {output} {reason}")
 
 
 def load_source(name, path=None):
@@ -103,7 +99,7 @@ def load_source(name, path=None):
 
 
 def check_drawn(layout, name, path):
-    """Refuse a layout whose cell, outline or pins are missing, as from a cut source."""
+    """Refuse a layout whose cell or outline is missing, as from a cut source, or whose pins differ from the table."""
     tops = [cell.name for cell in layout.top_cells()]
     if tops != [name]:
         raise SystemExit(f"generate: {path} drew the top cells {tops}, not {name} alone")
@@ -119,9 +115,13 @@ def check_drawn(layout, name, path):
     texts = cell.shapes(index).each() if index is not None else []
     labels = {shape.text.string for shape in texts if shape.is_text()}
     table = cells.CELLS[name]
-    missing = [pin for pin in (*table.inputs, *table.outputs, cells.SUPPLY, cells.GROUND) if pin not in labels]
+    expected = (*table.inputs, *table.outputs, cells.SUPPLY, cells.GROUND)
+    missing = [pin for pin in expected if pin not in labels]
     if missing:
         raise SystemExit(f"generate: {path} drew no pin {', '.join(missing)} for {name}")
+    extra = sorted(labels - set(expected))
+    if extra:
+        raise SystemExit(f"generate: {path} drew pin {', '.join(extra)}, which dp12t/cells.py does not give {name}")
 
 
 def run_lclayout(name, source, work, hash_seed):
@@ -215,7 +215,7 @@ def main(argv=None):
     except contacts.ContactError as error:
         raise SystemExit(f"generate: {error}")
     print(f"generate: {name} has {counts.after} diffusion contacts ({counts.before} before filling), "
-          f"where the Cont rules alone allow {counts.allowed}")
+          f"where the Cont rules alone allow {counts.allowed} on the drawn contacts' grids")
 
     os.makedirs(folder, exist_ok=True)
     template.write(layout, output)

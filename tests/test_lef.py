@@ -1,5 +1,10 @@
 # Antenna data of the LEF writer against hand figures
+import dataclasses
+import os
 import re
+import subprocess
+import sys
+import tomllib
 from pathlib import Path
 
 import klayout.db as db
@@ -9,6 +14,7 @@ from dp12t import cells, lef, template as t
 
 ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "gds"
+EDITS = ROOT / "tests" / "cases" / "lef" / "label_edits.toml"
 
 
 def written(tmp_path, name):
@@ -143,6 +149,172 @@ def test_pin_on_nothing_fails():
     layout, cell, pins = case("G", contact=False)
     with pytest.raises(lef.LefError, match="pin G reaches no gate and no diffusion"):
         lef.antenna_areas(layout, cell, pins)
+
+
+def test_labels_on_one_pin_shape_fail():
+    layout, cell, _ = case("GD")
+    t.draw_label(cell, t.METAL1_TEXT, 500, 1050, "D")
+    with pytest.raises(lef.LefError, match=r"labels D and G sit on one pin shape, at \(0.500, 1.050\) um"):
+        lef.pin_regions(layout, cell)
+
+
+def test_pins_on_one_net_fail():
+    layout, cell, pins = case("GD")
+    strap = db.Box(600, 500, 720, 1000)
+    cell.shapes(t.layer(layout, t.METAL1)).insert(strap)
+    with pytest.raises(lef.LefError, match="pins D and G lie on one net"):
+        lef.antenna_areas(layout, cell, pins)
+
+
+def test_pin_on_two_nets_fails():
+    layout, cell, pins = case("GD")
+    with pytest.raises(lef.LefError, match="pin G has shapes on 2 unconnected Metal1 nets"):
+        lef.antenna_areas(layout, cell, {"G": pins["G"] + pins["D"]})
+
+
+# reach of each pin: (gate, diffusion) areas in nm2, and what the writer says, if anything
+REACH = [
+    ("INV_X4", {"A": (1, 0), "Y": (0, 1)}, None),
+    ("INV_X4", {"A": (1, 1), "Y": (1, 1)}, None),
+    ("INV_X4", {"A": (0, 1), "Y": (0, 1)}, "INV_X4: input A reaches no gate"),
+    ("INV_X4", {"A": (1, 0), "Y": (1, 0)}, "INV_X4: output Y reaches no drain"),
+    ("FAI_X2", {"A": (1, 0), "B": (1, 0), "CI": (1, 0), "CON": (1, 1), "SN": (0, 1)}, None),
+    ("FAI_X2", {"A": (1, 0), "B": (1, 0), "CI": (1, 0), "CON": (1, 0), "SN": (0, 1)}, "output CON reaches no drain"),
+    ("FAI_X2", {"A": (1, 0), "B": (1, 0), "CI": (1, 0), "CON": (1, 1), "SN": (1, 0)}, "output SN reaches no drain"),
+    ("ANTENNA", {"A": (0, 1)}, None),
+    ("ANTENNA", {"A": (1, 0)}, "ANTENNA: input A reaches no diode"),
+]
+
+
+@pytest.mark.parametrize("name, areas, says", REACH)
+def test_pin_reach(name, areas, says):
+    print(f"check: {name} {areas}: {says or 'passes'}")
+    if says is None:
+        lef.check_reach(cells.CELLS[name], areas)
+    else:
+        with pytest.raises(lef.LefError, match=re.escape(says)):
+            lef.check_reach(cells.CELLS[name], areas)
+
+
+def test_logic_cell_named_as_antenna_cell_needs_a_diode():
+    # the cell's class, not its name, decides whether its input needs a gate or a diode
+    entry = dataclasses.replace(cells.CELLS["INV_X4"], lef_class="CORE ANTENNACELL")
+    with pytest.raises(lef.LefError, match="input A reaches no diode"):
+        lef.check_reach(entry, {"A": (1, 0), "Y": (0, 1)})
+
+
+# label edits on a fresh INV_X4
+
+def run_lef(*arguments):
+    command = [sys.executable, "-m", "dp12t.lef", *map(str, arguments)]
+    print("run: " + " ".join(command))
+    done = subprocess.run(command, cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT)),
+                          capture_output=True, text=True, timeout=600)
+    lines = [line for line in (done.stdout + done.stderr).splitlines() if line.strip()]
+    print("\n".join(lines))
+    return done.returncode, lines
+
+
+@pytest.fixture(scope="module")
+def inverter(tmp_path_factory):
+    """INV_X4's GDS as layout/generate.py writes it now."""
+    path = tmp_path_factory.mktemp("fresh") / "gds" / "INV_X4.gds"
+    command = [sys.executable, str(ROOT / "layout" / "generate.py"), "INV_X4", "--output", str(path)]
+    print("run: " + " ".join(command))
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return path
+
+
+def load_edits():
+    cases = tomllib.loads(EDITS.read_text()).get("case", [])
+    assert cases, f"{EDITS} holds no [[case]]"
+    for found in cases:
+        assert set(found) <= {"name", "rename", "add", "says"} and {"name", "says"} <= set(found), found
+    return cases
+
+
+def relabelled(source, edit, path):
+    """Write source's INV_X4 to path with the labels of one edit changed."""
+    layout = db.Layout()
+    layout.read(str(source))
+    texts = layout.cell("INV_X4").shapes(t.layer(layout, t.METAL1_TEXT))
+    labels = {shape.text_string: shape for shape in texts.each() if shape.is_text()}
+    spots = {name: shape.text_trans for name, shape in labels.items()}
+    for old, new in edit.get("rename", {}).items():
+        labels[old].text_string = new
+    for added in edit.get("add", []):
+        texts.insert(db.Text(added["label"], spots[added["at"]]))
+    layout.write(str(path))
+
+
+def test_fresh_inverter_gives_the_committed_lef(inverter, tmp_path):
+    print("check: the unedited GDS that the label edits start from writes lef/INV_X4.lef")
+    code, lines = run_lef("--cell", "INV_X4", inverter, tmp_path / "INV_X4.lef")
+    assert code == 0, lines
+    assert (tmp_path / "INV_X4.lef").read_text() == (ROOT / "lef" / "INV_X4.lef").read_text()
+
+
+@pytest.mark.parametrize("edit", load_edits(), ids=lambda edit: edit["name"])
+def test_label_edit_fails(inverter, tmp_path, edit):
+    print(f"check: {edit['name']}")
+    gds = tmp_path / "INV_X4.gds"
+    relabelled(inverter, edit, gds)
+    output = tmp_path / "lef"
+    output.mkdir()
+    code, lines = run_lef("--cell", "INV_X4", gds, output / "INV_X4.lef")
+    assert code != 0
+    assert len(lines) == 1, "the writer must say one line"
+    assert lines[0].startswith(f"lef: {gds}: ")
+    assert edit["says"] in lines[0]
+    assert list(output.iterdir()) == []
+
+
+def test_one_bad_cell_writes_no_file(inverter, tmp_path):
+    print("check: a good cell before a bad one in the same run is not written either")
+    gds = tmp_path / "INV_X4_exchanged.gds"
+    relabelled(inverter, {"rename": {"A": "Y", "Y": "A"}}, gds)
+    output = tmp_path / "lef"
+    output.mkdir()
+    code, lines = run_lef("--site", output / "dp12t_site.lef", "--cell", "INV_X4", inverter, output / "INV_X4.lef",
+                          "--cell", "INV_X4", gds, output / "INV_X4_exchanged.lef")
+    assert code != 0 and len(lines) == 1
+    assert list(output.iterdir()) == []
+
+
+# faulty GDS inputs, each made in the test's folder from the fresh INV_X4
+GDS_FAULTS = {
+    "missing": "no GDS file {gds}",
+    "folder": "{gds} is a folder, not a GDS file",
+    "text": "{gds} is not a GDS file",
+    "header_cut": "{gds} is not a GDS file",
+    "half": "{gds} cannot be read: Unexpected end-of-file",
+}
+
+
+@pytest.mark.parametrize("fault", GDS_FAULTS)
+def test_bad_gds_fails(inverter, tmp_path, fault):
+    gds = tmp_path / "INV_X4.gds"
+    data = inverter.read_bytes()
+    if fault == "folder":
+        gds.mkdir()
+    elif fault == "text":
+        gds.write_text("INV_X4\n")
+    elif fault == "header_cut":
+        gds.write_bytes(data[:3])
+    elif fault == "half":
+        gds.write_bytes(data[: len(data) // 2])
+    code, lines = run_lef("--cell", "INV_X4", gds, tmp_path / "INV_X4.lef")
+    assert code != 0 and len(lines) == 1
+    assert GDS_FAULTS[fault].format(gds=gds) in lines[0]
+    assert not (tmp_path / "INV_X4.lef").exists()
+
+
+def test_gds_of_another_cell_fails(inverter, tmp_path):
+    code, lines = run_lef("--cell", "TAP", inverter, tmp_path / "TAP.lef")
+    assert code != 0 and len(lines) == 1
+    assert f"{inverter} has no cell TAP" in lines[0]
+    assert not (tmp_path / "TAP.lef").exists()
 
 
 def test_missing_gds_fails(tmp_path, capsys):

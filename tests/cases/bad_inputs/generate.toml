@@ -129,3 +129,8 @@ says = "drew an outline of 9500 by 5040 nm for FA_X2, not whole 480 nm sites by 
 name = "generate_draw_no_pins"
 command = "{python} layout/generate.py FA_X2 --source tests/cases/layout/FA_X2_frame.py --output {output}/gds/FA_X2.gds"
 says = "tests/cases/layout/FA_X2_frame.py drew no pin A, B, CI, CO, S for FA_X2"
+
+[[case]]
+name = "generate_draw_extra_pin"
+command = "{python} layout/generate.py TAP --source tests/cases/layout/TAP_extra_pin.py --output {output}/gds/TAP.gds"
+says = "tests/cases/layout/TAP_extra_pin.py drew pin A, which dp12t/cells.py does not give TAP"
