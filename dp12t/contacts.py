@@ -11,6 +11,7 @@ PSD_TO_CONT = 90  # Cnt.g1 and Cnt.g2
 M1_END_CAP = 50  # M1.c1
 M1_WIDE = 300  # M1.e, lines wider than this
 M1_WIDE_RUN = 1000  # M1.e, parallel runs longer than this
+ARRAY_PLACES = 4  # Cnt.b1, rows or columns of an array at the Cnt.b space
 
 CONT_PITCH = t.CONT_SIZE + t.CONT_SPACE
 BAR_HALF = max(t.CONT_SIZE, t.M1_MIN_WIDTH) // 2
@@ -18,7 +19,8 @@ TIE_BANDS = (t.PTIE_BAND, t.NTIE_BAND)
 EUCLIDIAN = db.Metrics.Euclidian
 
 
-# diffusion contacts before and after filling, and what the Cont rules alone would allow
+# Diffusion contacts before and after filling, and what the Cont rules alone would allow on the grid
+# at the contact pitch through each drawn contact (a tie's grid steps by sites along its band).
 Counts = namedtuple("Counts", "before after allowed")
 
 
@@ -66,7 +68,8 @@ def in_tie_band(box):
 
 
 class Filler:
-    """The contacts that fit a cell's contacted junctions, joined by Metal1 unless wiring is False."""
+    """The contacts that fit a cell's contacted junctions in rows and columns, joined by Metal1 unless wiring
+    is False."""
 
     def __init__(self, layout, name, wiring=True):
         cell = layout.cell(name) if layout is not None else None
@@ -139,46 +142,69 @@ class Filler:
             return None
         return grown, found
 
-    def column(self, first, axis, step):
-        """Grow a column out of one contact along one axis; return its new contacts and state."""
+    def column(self, first, anchor, axis, step, state, places=None):
+        """Grow a column out of the anchor contact along one axis; return its new contacts and the state after.
+        Where places, the spots along the axis that the array already holds, is given, the array keeps to
+        ARRAY_PLACES spots."""
         junction = self.junctions.interacting(db.Region(first))
-        contacts, metal, faults = self.contacts, self.metal, self.faults
-        centre = first.center()
+        contacts, metal, faults = state
+        centre = anchor.center()
         reach = t.CONT_SIZE // 2 + M1_END_CAP
         placed = []
         for sign in (1, -1):
             for k in range(1, t.ROW_HEIGHT // step + 1):
                 offset = sign * k * step
                 if axis == "y":
-                    candidate = first.moved(0, offset)
-                    tip = centre.y + offset + sign * reach
+                    spot = centre.y + offset
+                    candidate = anchor.moved(0, offset)
+                    tip = spot + sign * reach
                     bar = db.Box(centre.x - BAR_HALF, min(centre.y, tip), centre.x + BAR_HALF, max(centre.y, tip))
                 else:
-                    candidate = first.moved(offset, 0)
-                    tip = centre.x + offset + sign * reach
+                    spot = centre.x + offset
+                    candidate = anchor.moved(offset, 0)
+                    tip = spot + sign * reach
                     bar = db.Box(min(centre.x, tip), centre.y - BAR_HALF, max(centre.x, tip), centre.y + BAR_HALF)
+                if places is not None and len(places | {spot}) > ARRAY_PLACES:
+                    break
                 if not self.fits(candidate, first, junction, contacts):
                     break
-                joined = self.joins(bar, first, metal, faults)
+                joined = self.joins(bar, anchor, metal, faults)
                 if joined is None:
                     break
                 metal, faults = joined
                 contacts = contacts + db.Region(candidate)
                 placed.append(candidate)
-        return placed, contacts, metal, faults
+                if places is not None:
+                    places.add(spot)
+        return placed, (contacts, metal, faults)
+
+    def grid(self, first, axes, step):
+        """Grow a column out of the first contact along axes[0], then a row along axes[1] out of each of its
+        contacts; return the new contacts and the state after."""
+        state = (self.contacts, self.metal, self.faults)
+        column, state = self.column(first, first, axes[0], step, state)
+        placed = list(column)
+        for axis in axes[1:]:
+            # Keep the rows of a long column within four places, as a larger array needs the wider Cnt.b1 space.
+            across = first.center().x if axis == "x" else first.center().y
+            places = {across} if len(column) + 1 > ARRAY_PLACES else None
+            for anchor in [first] + column:
+                row, state = self.column(first, anchor, axis, step, state, places)
+                placed += row
+        return placed, state
 
     def plan(self):
         """Return the diffusion contacts there are and the ones to add."""
         existing = self.diffusion_contacts()
         added = []
         for first in existing:
-            # Step a tie by whole sites, so that ties of rows shifted by any number of sites
-            # put their contacts on the same spots or a site apart.
+            # Step a tie by whole sites along the row only, so that ties of rows shifted by any
+            # number of sites put their contacts on the same spots or a site apart.
             if in_tie_band(first):
-                choices = [self.column(first, "x", t.SITE_WIDTH)]
+                choices = [self.grid(first, ("x",), t.SITE_WIDTH)]
             else:
-                choices = [self.column(first, axis, CONT_PITCH) for axis in ("y", "x")]
-            placed, self.contacts, self.metal, self.faults = max(choices, key=lambda choice: len(choice[0]))
+                choices = [self.grid(first, axes, CONT_PITCH) for axes in (("y", "x"), ("x", "y"))]
+            placed, (self.contacts, self.metal, self.faults) = max(choices, key=lambda choice: len(choice[0]))
             added += placed
         return existing, added
 

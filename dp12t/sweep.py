@@ -1,6 +1,7 @@
 # FAI_X2 sizing sweep for the carry chain
 import argparse
 import concurrent.futures
+import csv
 import importlib.util
 import math
 import os
@@ -14,7 +15,7 @@ from pathlib import Path
 import klayout.db as db
 
 from dp12t import cells as table
-from dp12t import contacts, drive, ngspice, switches
+from dp12t import contacts, drive, ngspice, switches, template
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = {
@@ -236,7 +237,7 @@ def extract(point, folder):
                            str(folder / "FAI_X2.lef")], cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT)),
                           capture_output=True, text=True)
     if done.returncode != 0:
-        raise SweepError(f"{point.name}: the LEF writer exited {done.returncode}: {done.stdout.strip()[-200:]}")
+        raise SweepError(f"{point.name}: the LEF writer exited {done.returncode}: {(done.stdout + done.stderr).strip()[-200:]}")
     config = folder / "extract.toml"
     config.write_text('kind = "cells"\nkit = "ihp-sg13g2"\n[library]\ncells = ["FAI_X2", "TAP"]\n'
                       f'layout = "{folder}/{{cell}}.gds"\nschematic = "{folder}/{{cell}}.cdl"\ntap = "TAP"\n'
@@ -266,7 +267,10 @@ def path_times(report, pins):
         found = re.findall(rf"^\s*-?[\d.]+\s+(-?[\d.]+)\s+[v^]\s+{re.escape(pin)}\s", report, re.M)
         if len(found) != 1:
             raise SweepError(f"OpenSTA's path report names {pin} {len(found)} times where once was expected")
-        times[pin] = float(found[0])
+        try:
+            times[pin] = float(found[0])
+        except ValueError:
+            raise SweepError(f"OpenSTA's path report gives {pin} the time {found[0]}, which is not a number") from None
     return times
 
 
@@ -281,7 +285,7 @@ def sta_ripple(point, corner, netlist, folder):
                           cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT)), capture_output=True, text=True)
     liberty = folder / "lib" / f"{corner.library}.lib"
     if done.returncode != 0 or not liberty.is_file():
-        raise SweepError(f"{point.name}: the characteriser exited {done.returncode}: {done.stdout.strip()[-200:]}")
+        raise SweepError(f"{point.name}: the characteriser exited {done.returncode}: {(done.stdout + done.stderr).strip()[-200:]}")
     return time_ripple(liberty, corner, folder)
 
 
@@ -421,21 +425,37 @@ def choose(rows):
     """The point whose 16-bit ripple is shortest among those meeting the ratio, or a point of at most 15 sites
     whose ripple is within 3 % of it; None where no point meets the ratio. Where points were timed in OpenSTA
     as well, only those count, each by the longer of its simulated and OpenSTA paths."""
-    meeting = [row for row in rows if "ratio" in row and row["ratio"] <= RATIO_LIMIT]
+    meeting = [row for row in rows if "ratio" in row and finite(row, "ratio") <= RATIO_LIMIT]
     timed = [row for row in meeting if "ripple16_sta_ps" in row]
 
     def path(row):
-        return max(row["ripple16_ps"], row["ripple16_sta_ps"]) if timed else row["ripple16_ps"]
+        if timed:
+            return max(finite(row, "ripple16_ps"), finite(row, "ripple16_sta_ps"))
+        return finite(row, "ripple16_ps")
+
+    def sites(row):
+        return finite(row, "sites") if "sites" in row else math.inf
 
     candidates = timed or meeting
     if not candidates:
         return None
     fastest = min(candidates, key=lambda row: (path(row), row["point"]))
-    small = [row for row in candidates if row.get("sites", math.inf) <= SMALL_SITES
+    small = [row for row in candidates if sites(row) <= SMALL_SITES
              and path(row) <= path(fastest) * (1 + SMALLER_SHARE)]
-    if fastest.get("sites", math.inf) > SMALL_SITES and small:
+    if sites(fastest) > SMALL_SITES and small:
         return min(small, key=lambda row: (path(row), row["point"]))
     return fastest
+
+
+def finite(row, name):
+    """A figure of a row. A missing or non-finite figure stops the choice, because nan loses or wins max and min
+    without a word."""
+    if name not in row:
+        raise SweepError(f"{row['point']}: no {name}")
+    value = row[name]
+    if not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SweepError(f"{row['point']}: {name} = {value} is not a finite number")
+    return value
 
 
 def cell_text(value):
@@ -448,12 +468,68 @@ def cell_text(value):
 
 def write_table(rows, path):
     """Write the rows as CSV under a temporary name, then rename."""
-    lines = [",".join(COLUMNS)]
-    for row in rows:
-        lines.append(",".join(cell_text(row.get(column, "")) for column in COLUMNS))
     temporary = path.with_name(f".{path.name}.tmp")
-    temporary.write_text("\n".join(lines) + "\n")
+    with open(temporary, "w", encoding="utf-8", newline="") as handle:
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(COLUMNS)
+        for row in rows:
+            writer.writerow([cell_text(row.get(column, "")) for column in COLUMNS])
     os.replace(temporary, path)
+
+
+# columns kept as text; every other column is a figure
+TEXT_COLUMNS = ("point", "ci", "partner", "generate", "sum_con", "sum_ci", "skipped")
+WHOLE_COLUMNS = ("columns", "sites")
+
+
+def read_table(path):
+    """The rows of a table that write_table wrote, each with the fields that are not empty, figures as numbers."""
+    path = Path(path)
+    try:
+        with open(path, encoding="utf-8", newline="") as handle:
+            lines = list(csv.reader(handle, strict=True))
+    except FileNotFoundError:
+        raise SweepError(f"{path}: no such table") from None
+    except (csv.Error, UnicodeDecodeError) as error:
+        raise SweepError(f"{path}: not a CSV table: {error}") from None
+    if not lines:
+        raise SweepError(f"{path}: empty, where the header was expected")
+    if lines[0] != COLUMNS:
+        raise SweepError(f"{path}:1: the header is not the sweep's {len(COLUMNS)} columns {','.join(COLUMNS)}")
+
+    # check each row against the header and the rows before it
+    rows = []
+    first_line = {}
+    for number, fields in enumerate(lines[1:], 2):
+        where = f"{path}:{number}"
+        if fields == COLUMNS:
+            raise SweepError(f"{where}: the header again")
+        if len(fields) != len(COLUMNS):
+            raise SweepError(f"{where}: {len(fields)} fields where the header has {len(COLUMNS)}")
+        point = fields[0]
+        if not point:
+            raise SweepError(f"{where}: no point name")
+        if point in first_line:
+            raise SweepError(f"{where}: {point} again, first on line {first_line[point]}")
+        first_line[point] = number
+        row = {}
+        for column, text in zip(COLUMNS, fields):
+            if text == "":
+                continue
+            row[column] = text if column in TEXT_COLUMNS else table_number(text, column, where)
+        rows.append(row)
+    return rows
+
+
+def table_number(text, column, where):
+    try:
+        value = int(text) if column in WHOLE_COLUMNS else float(text)
+    except ValueError:
+        kind = "whole number" if column in WHOLE_COLUMNS else "number"
+        raise SweepError(f"{where}: {column} = {text} is not a {kind}") from None
+    if not math.isfinite(value):
+        raise SweepError(f"{where}: {column} = {text} is not a finite number")
+    return value
 
 
 def parse_netlists(given):
@@ -462,21 +538,78 @@ def parse_netlists(given):
         name, equals, path = item.partition("=")
         if not equals or not name or not path:
             raise SweepError(f"--netlist {item}: give POINT=PATH")
+        if name in netlists:
+            raise SweepError(f"--netlist {item}: {name} is given a netlist twice")
         if not Path(path).is_file():
             raise SweepError(f"--netlist {item}: no file {path}")
         netlists[name] = Path(path).resolve()
     return netlists
 
 
+def check_output(output):
+    """Refuse an output folder that is a file or lies under one, before anything is written."""
+    if os.path.exists(output) and not os.path.isdir(output):
+        raise SweepError(f"--output {output} is a file, not a folder")
+    reason = template.unwritable(output)
+    if reason:
+        raise SweepError(f"--output {output} {reason}")
+
+
+def check_points(options, points):
+    """The points to run and the netlist or extraction of each, from the options."""
+    for option in ("points", "extract", "sta"):
+        given = getattr(options, option)
+        if given == []:
+            raise SweepError(f"--{option}: name at least one point, or leave the option out")
+        unknown = [name for name in given or [] if name not in points]
+        if unknown:
+            raise SweepError(f"--{option}: no point {unknown[0]} in the grid")
+        repeated = [name for name in given or [] if given.count(name) > 1]
+        if repeated:
+            raise SweepError(f"--{option}: {repeated[0]} is named twice")
+    chosen = options.points or list(points)
+    netlists = parse_netlists(options.netlist)
+    unknown = [name for name in netlists if name not in points]
+    if unknown:
+        raise SweepError(f"--netlist: no point {unknown[0]} in the grid")
+    extract = options.extract or []
+    both = [name for name in extract if name in netlists]
+    if both:
+        raise SweepError(f"--extract {both[0]}: --netlist gives {both[0]} a netlist already")
+    unknown = [name for name in options.sta or [] if name not in extract]
+    if unknown:
+        raise SweepError(f"--sta: {unknown[0]} is not a point of --extract")
+
+    # a point outside --points would never run
+    for option, names in (("--netlist", netlists), ("--extract", extract), ("--sta", options.sta or [])):
+        outside = [name for name in names if name not in chosen]
+        if outside:
+            raise SweepError(f"{option}: {outside[0]} is not a point of --points, so it would never run")
+    return chosen, netlists | {name: "extract" for name in extract}
+
+
+def check_tools(options):
+    needed = ["signoff", "ngspice"] + (["sta"] if options.sta else [])
+    missing = [tool for tool in needed if shutil.which(tool) is None]
+    if missing:
+        raise SweepError(f"{missing[0]} is not on PATH")
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        # say one line in place of argparse's usage and error
+        raise SystemExit(f"sweep: {message}")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m dp12t.sweep", description="Size FAI_X2 for the carry chain.")
+    parser = Parser(prog="python -m dp12t.sweep", description="Size FAI_X2 for the carry chain.")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--workers", type=int, default=os.cpu_count())
     parser.add_argument("--output", default=str(ROOT / "build" / "sweep"))
     parser.add_argument("--points", nargs="*", help="points of the grid to run (default all)")
     parser.add_argument("--netlist", action="append", default=[], help="POINT=PATH: an extracted netlist for a point")
-    parser.add_argument("--extract", nargs="*", default=[], help="points to draw and extract")
-    parser.add_argument("--sta", nargs="*", default=[], help="extracted points to characterise and time in OpenSTA")
+    parser.add_argument("--extract", nargs="*", help="points to draw and extract")
+    parser.add_argument("--sta", nargs="*", help="extracted points to characterise and time in OpenSTA")
     options = parser.parse_args(argv)
     try:
         if options.workers < 1:
@@ -486,29 +619,21 @@ def main(argv=None):
             raise SweepError(f"--corner {options.corner}: the limits name {', '.join(corners)}")
         corner = corners[options.corner]
         points = {point.name: point for point in grid()}
-        chosen = options.points or list(points)
-        unknown = [name for name in chosen if name not in points]
-        if unknown:
-            raise SweepError(f"--points: no point {unknown[0]} in the grid")
-        repeated = [name for name in chosen if chosen.count(name) > 1]
-        if repeated:
-            raise SweepError(f"--points: {repeated[0]} is named twice")
-        netlists = parse_netlists(options.netlist) | {name: "extract" for name in options.extract}
-        unknown = [name for name in options.sta if name not in options.extract]
-        if unknown:
-            raise SweepError(f"--sta: {unknown[0]} is not a point of --extract")
-        unknown = [name for name in netlists if name not in points]
-        if unknown:
-            raise SweepError(f"--netlist: no point {unknown[0]} in the grid")
+        chosen, netlists = check_points(options, points)
+        check_output(options.output)
+        check_tools(options)
         folder = Path(options.output).resolve() / corner.name
-        folder.mkdir(parents=True, exist_ok=True)
+        try:
+            folder.mkdir(parents=True, exist_ok=True)
+        except OSError as error:
+            raise SweepError(f"--output {options.output}: cannot make {folder}: {error.strerror}") from None
         kits = kit_netlists(folder)
 
         # run the points, one ngspice thread each
         rows = {}
         with concurrent.futures.ThreadPoolExecutor(options.workers) as pool:
             futures = {pool.submit(run_point, points[name], corner, netlists.get(name), kits, folder / name,
-                                   name in options.sta): name for name in chosen}
+                                   name in (options.sta or [])): name for name in chosen}
             for future in concurrent.futures.as_completed(futures):
                 name = futures[future]
                 row = future.result()

@@ -1,6 +1,7 @@
 # Diffusion contact filling
 import json
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -21,6 +22,8 @@ BOTTOM = 500
 FIRST = BOTTOM + t.CONT_IN_ACTIV + t.CONT_SIZE // 2
 PITCH = contacts.CONT_PITCH
 REACH = t.CONT_SIZE // 2 + contacts.M1_END_CAP
+# the kit's manufacturing grid, nm
+GRID = 5
 
 
 def frame(width=1440):
@@ -86,6 +89,8 @@ def test_rules_are_the_kit_rules():
     assert nm["M1_e"] == finish.M1_WIDE_SPACE
     assert nm["M1_e_w"] == contacts.M1_WIDE
     assert nm["M1_e_cr"] == contacts.M1_WIDE_RUN
+    assert rules["Cnt_b1_nr"] == contacts.ARRAY_PLACES
+    assert nm["grid"] == GRID
 
 
 @pytest.mark.parametrize("count", [2, 3, 4])
@@ -165,24 +170,113 @@ def test_other_metal_over_the_column_short():
     assert [y for _, y in contact_centres(layout, cell)] == [middle + k * PITCH for k in range(-3, 1)]
 
 
-@pytest.mark.parametrize("long_side, axis", [("x", 0), ("y", 1)])
-def test_longer_axis_wins(long_side, axis):
-    print(f"check: a junction longer along {long_side} is filled along {long_side}, in both orders")
-    layout, cell = frame()
-    short, long = 2 * t.CONT_IN_ACTIV + t.CONT_SIZE + PITCH, 2 * t.CONT_IN_ACTIV + t.CONT_SIZE + 2 * PITCH
-    left, bottom = 200, 800
-    width, height = (long, short) if long_side == "x" else (short, long)
+def span(places):
+    """Activ side that holds places contacts at the pitch with exactly the Activ enclosure."""
+    return 2 * t.CONT_IN_ACTIV + t.CONT_SIZE + (places - 1) * PITCH
+
+
+def block(width, height, first=(0, 0), left=200, bottom=800):
+    """A junction without gates, contacted at the grid place first counted from its lower left place."""
+    layout, cell = frame(width=2400)
     t.box(cell, t.ACTIV, left, bottom, left + width, bottom + height)
-    first = (left + t.CONT_IN_ACTIV + t.CONT_SIZE // 2, bottom + t.CONT_IN_ACTIV + t.CONT_SIZE // 2)
-    pad(cell, *first, along=long_side)
-    _, after, centres = fill(layout, cell)
-    assert after == 3
-    assert [centre[axis] - first[axis] for centre in centres] == [0, PITCH, 2 * PITCH]
-    assert all(centre[1 - axis] == first[1 - axis] for centre in centres)
+    corner = (left + t.CONT_IN_ACTIV + t.CONT_SIZE // 2, bottom + t.CONT_IN_ACTIV + t.CONT_SIZE // 2)
+    pad(cell, corner[0] + first[0] * PITCH, corner[1] + first[1] * PITCH)
+    return layout, cell, corner
+
+
+def places(corner, centres):
+    """Grid places of the centres, counted from the lower left place."""
+    for x, y in centres:
+        assert (x - corner[0]) % PITCH == 0 and (y - corner[1]) % PITCH == 0, f"({x}, {y}) is off the grid"
+    return sorted(((x - corner[0]) // PITCH, (y - corner[1]) // PITCH) for x, y in centres)
+
+
+def whole(columns, rows):
+    return sorted((i, j) for i in range(columns) for j in range(rows))
+
+
+@pytest.mark.parametrize("first", [(0, 0), (1, 1), (2, 2)])
+def test_square_junction_fills_three_by_three(first):
+    print(f"check: a 0.98 um square junction contacted at place {first} holds 3 by 3 contacts, and the count says 9")
+    assert span(3) == 980
+    layout, cell, corner = block(span(3), span(3), first)
+    counts = contacts.fill(layout, "CASE")
+    assert counts == (1, 9, 9)
+    assert places(corner, contact_centres(layout, cell)) == whole(3, 3)
+
+
+@pytest.mark.parametrize("narrower, columns", [(0, 3), (GRID, 2)])
+@pytest.mark.parametrize("side", ["width", "height"])
+def test_third_line_limit(side, narrower, columns):
+    print(f"check: a 0.98 um junction whose {side} is {narrower} nm short of the third line holds {3 * columns}")
+    width, height = span(3) - narrower, span(3)
+    if side == "height":
+        width, height = height, width
+    layout, cell, corner = block(width, height)
+    assert contacts.fill(layout, "CASE") == (1, 3 * columns, 3 * columns)
+    wanted = whole(columns, 3) if side == "width" else whole(3, columns)
+    assert places(corner, contact_centres(layout, cell)) == wanted
+
+
+@pytest.mark.parametrize("narrower, count", [(0, 6), (GRID, 3)])
+@pytest.mark.parametrize("long_side", ["x", "y"])
+def test_second_line_limit(long_side, narrower, count):
+    print(f"check: a junction three places long along {long_side} and {narrower} nm short of a second line "
+          f"holds {count}, along {long_side} where it holds one line")
+    long, short = span(3), span(2) - narrower
+    width, height = (long, short) if long_side == "x" else (short, long)
+    layout, cell, corner = block(width, height)
+    assert contacts.fill(layout, "CASE") == (1, count, count)
+    found = places(corner, contact_centres(layout, cell))
+    if count == 6:
+        assert found == (whole(3, 2) if long_side == "x" else whole(2, 3))
+    else:
+        assert found == (whole(3, 1) if long_side == "x" else whole(1, 3))
+
+
+@pytest.mark.parametrize("closer, columns", [(0, 2), (GRID, 1)])
+def test_other_metal_beside_the_rows(closer, columns):
+    print(f"check: another net's wire {finish.M1_SPACE - closer} nm past the end of two-place rows leaves "
+          f"{3 * columns} of the 9 that the Cont rules allow")
+    layout, cell, corner = block(span(3), span(3))
+    left = corner[0] + PITCH + REACH + finish.M1_SPACE - closer
+    t.box(cell, t.METAL1, left, 700, left + 160, 800 + span(3) + 100)
+    assert contacts.fill(layout, "CASE") == (1, 3 * columns, 9)
+    assert places(corner, contact_centres(layout, cell)) == whole(columns, 3)
+
+
+@pytest.mark.parametrize("first_axis", ["y", "x"])
+def test_corner_reached_one_way_only(first_axis):
+    print(f"check: an L-shaped junction whose far corner is reached only by growing along {first_axis} first "
+          f"holds 3, in both orders")
+    layout, cell = frame()
+    left, bottom, half = 200, 800, span(1) // 2
+    corner = (left + half, bottom + half)
+    bend = (0, 1) if first_axis == "y" else (1, 0)
+    for start, end in (((0, 0), bend), (bend, (1, 1))):
+        t.box(cell, t.ACTIV, corner[0] + start[0] * PITCH - half, corner[1] + start[1] * PITCH - half,
+              corner[0] + end[0] * PITCH + half, corner[1] + end[1] * PITCH + half)
+    pad(cell, *corner)
+    assert contacts.fill(layout, "CASE") == (1, 3, 3)
+    assert places(corner, contact_centres(layout, cell)) == sorted([(0, 0), bend, (1, 1)])
+
+
+@pytest.mark.parametrize("columns, rows, wanted", [(5, 5, 20), (4, 5, 20), (5, 4, 20), (4, 4, 16)])
+def test_array_rule(columns, rows, wanted):
+    print(f"check: a junction with room for {columns} by {rows} contacts holds {wanted}, never five by five, "
+          f"as Cnt.b1 asks more space there")
+    layout, cell, corner = block(span(columns), span(rows))
+    assert contacts.fill(layout, "CASE") == (1, wanted, wanted)
+    found = places(corner, contact_centres(layout, cell))
+    assert len(found) == wanted
+    width, height = len({i for i, _ in found}), len({j for _, j in found})
+    assert min(width, height) <= contacts.ARRAY_PLACES
+    assert width <= columns and height <= rows
 
 
 def test_supply_straps_fill():
-    print("check: VSS and VDD straps of draw.vss_tap and draw.vdd_tap fill towards the middle of the row")
+    print("check: VSS and VDD straps of draw.vss_tap and draw.vdd_tap fill 1.2 um wide bands in three columns, "
+          "towards the middle of the row")
     from dp12t import draw
 
     layout, cell = frame()
@@ -190,10 +284,11 @@ def test_supply_straps_fill():
     t.box(cell, t.ACTIV, X - 600, t.PMOS_BAND[0], X + 600, t.PMOS_BAND[1])
     draw.vss_tap(cell, X)
     draw.vdd_tap(cell, X)
-    _, after, centres = fill(layout, cell)
+    assert contacts.fill(layout, "CASE") == (2, 24, 24)
     low = t.NMOS_BAND[0] + draw.SUPPLY_CONTACT
     high = t.PMOS_BAND[1] - draw.SUPPLY_CONTACT
-    assert [y for _, y in centres] == [low + k * PITCH for k in range(4)] + [high - k * PITCH for k in range(3, -1, -1)]
+    rows = [low + k * PITCH for k in range(4)] + [high - k * PITCH for k in range(3, -1, -1)]
+    assert contact_centres(layout, cell) == [(X + i * PITCH, y) for i in (-1, 0, 1) for y in rows]
 
 
 @pytest.mark.parametrize("space, count", [(finish.M1_SPACE, 2), (finish.M1_SPACE - 1, 1)])
@@ -332,3 +427,23 @@ def test_generate_refuses_a_bare_contact(tmp_path):
     assert done.returncode != 0
     assert lines == ["generate: TAP: the diffusion contact at (0.480, 2.000) um has no Metal1 over it"]
     assert not output.exists() and not output.parent.exists()
+
+
+def test_generate_counts_a_square_junction(tmp_path):
+    print("check: generate.py fills a 0.98 um square junction with 3 by 3 contacts and counts 9 for it, "
+          "beside the 3 contacts of each tie")
+    output = tmp_path / "TAP.gds"
+    command = [sys.executable, str(ROOT / "layout" / "generate.py"), "TAP", "--source",
+               str(CASES / "TAP_wide_junction.py"), "--output", str(output)]
+    print("run: " + " ".join(command))
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
+    print(done.stdout + done.stderr)
+    assert done.returncode == 0
+    assert re.search(r"TAP has 15 diffusion contacts \(3 before filling\), where the Cont rules alone allow 15 on the drawn contacts' grids",
+                     done.stdout)
+    layout = db.Layout()
+    layout.read(str(output))
+    index = layout.find_layer(*t.CONT)
+    junction = [shape.bbox() for shape in layout.cell("TAP").shapes(index).each()
+                if t.NMOS_BAND[0] < shape.bbox().center().y < t.NMOS_BAND[1]]
+    assert len(junction) == 9

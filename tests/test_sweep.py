@@ -1,4 +1,5 @@
 # FAI_X2 sizing sweep
+import math
 import re
 import subprocess
 import sys
@@ -167,10 +168,7 @@ LIBERTY = ROOT / "lib" / "dp12t_tt_1p20V_25C.lib"
 
 
 def committed_rows():
-    assert TABLE.is_file(), f"{TABLE} is missing"
-    lines = TABLE.read_text().splitlines()
-    header = lines[0].split(",")
-    return [dict(zip(header, line.split(","))) for line in lines[1:]]
+    return sweep.read_table(TABLE)
 
 
 def drawn_row():
@@ -187,27 +185,17 @@ def drawn_row():
 
 
 def test_drawn_point_is_the_chosen_one():
-    rows = []
-    for row in committed_rows():
-        if row["skipped"] or not row["ratio"]:
-            continue
-        entry = {"point": row["point"], "ratio": float(row["ratio"]), "ripple16_ps": float(row["ripple16_ps"])}
-        if row["sites"]:
-            entry["sites"] = int(row["sites"])
-        if row["ripple16_sta_ps"]:
-            entry["ripple16_sta_ps"] = float(row["ripple16_sta_ps"])
-        rows.append(entry)
+    rows = committed_rows()
     print(f"check: the drawn sizes are the point that the rule takes from {len(rows)} rows of the committed table")
     assert sweep.choose(rows)["point"] == drawn_row()["point"]
 
 
 def test_ripple_against_its_parts_by_hand():
     row = drawn_row()
-    parts = max(float(row["a_con_rise_ps"]), float(row["a_con_fall_ps"])) + 14 * float(row["bit_ps"]) \
-        + float(row["ci_sn_ps"])
+    parts = max(row["a_con_rise_ps"], row["a_con_fall_ps"]) + 14 * row["bit_ps"] + row["ci_sn_ps"]
     print(f"check: {row['point']}: A0 to CON0 with A equal to B, 14 bits of the chain and CI to SN give {parts:.0f} ps "
-          f"by hand against the simulated {float(row['ripple16_ps']):.0f} ps, within 10 %")
-    assert abs(parts / float(row["ripple16_ps"]) - 1) <= 0.10
+          f"by hand against the simulated {row['ripple16_ps']:.0f} ps, within 10 %")
+    assert abs(parts / row["ripple16_ps"] - 1) <= 0.10
 
 
 def test_ci_load_against_the_liberty():
@@ -216,9 +204,9 @@ def test_ci_load_against_the_liberty():
     cell = text[text.index("cell (FAI_X2)"):]
     pin = cell[cell.index("pin (CI)"):]
     liberty = float(re.search(r"capacitance : ([\d.]+);", pin)[1]) * 1e3
-    print(f"check: {row['point']}: CI draws {float(row['ci_ff']):.2f} fF in the propagating chain and the tt Liberty "
+    print(f"check: {row['point']}: CI draws {row['ci_ff']:.2f} fF in the propagating chain and the tt Liberty "
           f"gives {liberty:.2f} fF over every side state, within 15 %")
-    assert abs(float(row["ci_ff"]) / liberty - 1) <= 0.15
+    assert abs(row["ci_ff"] / liberty - 1) <= 0.15
 
 
 def test_kit_liberty_of_an_unknown_corner_fails():
@@ -234,3 +222,87 @@ def test_nominal_copy_drops_capacitance_ranges(tmp_path):
     print("check: the copy keeps the nominal capacitance and drops both ranges")
     text = sweep.nominal_copy(source, tmp_path / "nominal.lib").read_text()
     assert text == "pin (A) {\n  capacitance : 0.002;\n}\n"
+
+
+# tables: the writer quotes, the reader refuses what the writer never writes
+
+CASES = ROOT / "tests" / "cases" / "sweep"
+CHOSEN = "p2.27_g1_gp0.9_s0.67 (extracted)"
+
+
+def test_good_table_reads():
+    rows = sweep.read_table(CASES / "good.csv")
+    print(f"check: {len(rows)} rows read with their figures, the DRC message whole, and {CHOSEN} chosen at 1474 ps")
+    assert [row["point"] for row in rows] == ["p2.27_g0.9_gp0.9_s0.67 (extracted)", CHOSEN,
+                                              "p2.27_g1_gp0.75_s0.67 (extracted)", "p2.27_g1_gp1_s0.67 (extracted)"]
+    assert rows[1]["ripple16_sta_ps"] == 1474.0 and rows[1]["sites"] == 16 and "skipped" not in rows[1]
+    assert rows[3]["skipped"].endswith("at (3.912, 3.025)") and "ratio" not in rows[3]
+    assert sweep.choose(rows)["point"] == CHOSEN
+
+
+@pytest.mark.parametrize("name, says", [
+    ("shifted_row.csv", "shifted_row.csv:3: 24 fields where the header has 25"),
+    ("extra_field.csv", "extra_field.csv:5: 26 fields where the header has 25"),
+    ("repeated_header.csv", "repeated_header.csv:4: the header again"),
+    ("duplicated_row.csv", f"duplicated_row.csv:5: {CHOSEN} again, first on line 3"),
+    ("nan_sta.csv", "nan_sta.csv:3: ripple16_sta_ps = nan is not a finite number"),
+])
+def test_garbled_table_fails(name, says):
+    print(f"check: {name} fails with {says!r}")
+    with pytest.raises(sweep.SweepError) as error:
+        sweep.read_table(CASES / name)
+    print(error.value)
+    assert str(error.value).endswith(says)
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda text: "", "empty, where the header was expected"),
+    (lambda text: text.replace("ripple16_sta_ps", "sta_ps", 1), ":1: the header is not the sweep's 25 columns"),
+    (lambda text: text.replace(",1474,", ",1474x,"), ":3: ripple16_sta_ps = 1474x is not a number"),
+    (lambda text: text.replace(",14,16,", ",14,16.5,", 2), ":2: sites = 16.5 is not a whole number"),
+    (lambda text: text.replace(",1474,", ",inf,"), ":3: ripple16_sta_ps = inf is not a finite number"),
+    (lambda text: text + "\n", ":6: 0 fields where the header has 25"),
+])
+def test_other_garbled_tables_fail(tmp_path, change, says):
+    path = tmp_path / "table.csv"
+    path.write_text(change((CASES / "good.csv").read_text(encoding="utf-8")), encoding="utf-8")
+    print(f"check: a table that says {says!r} fails")
+    with pytest.raises(sweep.SweepError, match=re.escape(says)):
+        sweep.read_table(path)
+
+
+def test_missing_table_fails(tmp_path):
+    print("check: a missing table fails naming it")
+    with pytest.raises(sweep.SweepError, match="nokit.csv: no such table"):
+        sweep.read_table(tmp_path / "nokit.csv")
+
+
+def test_written_table_reads_back(tmp_path):
+    rows = [{"point": "comma", **sweep.Point("comma").groups(), "columns": 12, "sites": 15, "ratio": 0.75,
+             "ripple16_ps": 1300.0, "skipped": 'drc: fail at (1.5, 2.5) and "quoted"'},
+            {"point": "plain", "ratio": 0.8, "ripple16_ps": 1310.0}]
+    path = tmp_path / "table.csv"
+    sweep.write_table(rows, path)
+    print("check: a message with commas and quotes comes back whole from the writer through the reader")
+    back = sweep.read_table(path)
+    assert back[0]["skipped"] == rows[0]["skipped"]
+    assert back[0]["partner"] == "1.2/1.6" and back[0]["sites"] == 15 and back[1] == rows[1]
+    assert not (tmp_path / ".table.csv.tmp").exists()
+
+
+@pytest.mark.parametrize("table", sorted((ROOT / "doc" / "sweep").glob("*.csv")), ids=lambda path: path.name)
+def test_committed_tables_read(table):
+    rows = sweep.read_table(table)
+    print(f"check: {table.name} reads strictly, {len(rows)} rows")
+    assert rows
+
+
+@pytest.mark.parametrize("order", [0, 1])
+@pytest.mark.parametrize("name", ["ripple16_sta_ps", "ripple16_ps", "ratio", "sites"])
+def test_choose_refuses_a_non_finite_figure_in_both_orders(order, name):
+    rows = [timed("fast", 0.78, 1360.0, 1474.0), timed("slow", 0.78, 1362.0, 1485.0)]
+    rows[1][name] = math.nan
+    rows = rows if order == 0 else rows[::-1]
+    print(f"check: nan as the {name} of a row fails, order {order}, where max or min would have passed it by")
+    with pytest.raises(sweep.SweepError, match=f"slow: {name} = nan is not a finite number"):
+        sweep.choose(rows)
