@@ -90,3 +90,130 @@ proc instances_of {master} {
   }
   return $count
 }
+
+# Return a dict of each pin of a master to its antenna gate area and its
+# diffusion area, each the largest entry or 0. Only the default oxide's gate
+# areas count, as in check_antennas. The Tcl API has no form of dbMTerm's
+# getDiffArea or the pin model's getGateArea that it can call, so the
+# master's library is written back as LEF from the database and read here.
+proc antenna_areas {master} {
+  set channel [file tempfile path]
+  close $channel
+  try {
+    if {![odb::write_macro_lef [$master getLib] $path]} {
+      error "block: OpenROAD could not write the LEF of [$master getName] to $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+  } finally {
+    file delete $path
+  }
+
+  # pins of the master's own MACRO
+  set areas {}
+  set inside 0
+  set pin ""
+  foreach line [split $text \n] {
+    set words [regexp -all -inline {\S+} $line]
+    set value [lindex $words 1]
+    switch -- [lindex $words 0] {
+      MACRO {
+        set inside [expr {$value eq [$master getName]}]
+      }
+      PIN {
+        if {$inside} {
+          set pin $value
+          set oxide2 0
+          dict set areas $pin {0 0}
+        }
+      }
+      END {
+        if {$value eq $pin} {
+          set pin ""
+        }
+      }
+      ANTENNAMODEL {
+        set oxide2 [expr {$value eq "OXIDE2"}]
+      }
+      ANTENNAGATEAREA {
+        if {$pin ne "" && !$oxide2} {
+          lassign [dict get $areas $pin] gate diffusion
+          dict set areas $pin [list [expr {max($gate, $value)}] $diffusion]
+        }
+      }
+      ANTENNADIFFAREA {
+        if {$pin ne ""} {
+          lassign [dict get $areas $pin] gate diffusion
+          dict set areas $pin [list $gate [expr {max($diffusion, $value)}]]
+        }
+      }
+    }
+  }
+  return $areas
+}
+
+# Fail on a signal pin of a cell in the block that has no antenna area: an
+# input without gate area or an output without diffusion area. check_antennas
+# skips such an input, so a missing area would pass a violating net.
+proc require_antenna_areas {} {
+  set masters {}
+  foreach inst [[loaded_block] getInsts] {
+    set master [$inst getMaster]
+    dict set masters [$master getName] $master
+  }
+  set missing {}
+  foreach name [lsort [dict keys $masters]] {
+    set master [dict get $masters $name]
+    # a diode's input has diffusion in place of a gate
+    if {[$master getType] eq "CORE_ANTENNACELL"} {
+      continue
+    }
+    set areas [antenna_areas $master]
+    foreach mterm [$master getMTerms] {
+      if {[$mterm getSigType] in {POWER GROUND}} {
+        continue
+      }
+      lassign [dict get $areas [$mterm getName]] gate diffusion
+      set direction [$mterm getIoType]
+      if {$direction ne "OUTPUT" && $gate <= 0} {
+        lappend missing "$name [$mterm getName] (gate)"
+      }
+      if {$direction ne "INPUT" && $diffusion <= 0} {
+        lappend missing "$name [$mterm getName] (diffusion)"
+      }
+    }
+  }
+  if {[llength $missing] > 0} {
+    error "block: [llength $missing] signal pins have no antenna area in the LEFs, so check_antennas cannot check their nets: [join $missing {, }]"
+  }
+}
+
+# Fail unless the diode's LEF gives it one pin besides power and ground, an
+# input with antenna diffusion area, because repair_antennas otherwise stops
+# on a Tcl error of its own. read_lef names each library after its file.
+proc require_diode {diode lef_dir} {
+  set master [[ord::get_db] findMaster $diode]
+  if {$master eq "NULL"} {
+    error "block: no LEF in $lef_dir has the diode cell $diode"
+  }
+  set lef [file join $lef_dir [[$master getLib] getName].lef]
+  set pins {}
+  foreach mterm [$master getMTerms] {
+    if {[$mterm getSigType] ni {POWER GROUND}} {
+      lappend pins $mterm
+    }
+  }
+  if {[llength $pins] != 1} {
+    error "block: $lef gives $diode [llength $pins] pins besides power and ground, where the diode needs one"
+  }
+  set pin [lindex $pins 0]
+  set name [$pin getName]
+  if {[$pin getIoType] ne "INPUT"} {
+    error "block: $lef gives $diode's pin $name the direction [$pin getIoType], where the diode needs INPUT"
+  }
+  lassign [dict get [antenna_areas $master] $name] gate diffusion
+  if {$diffusion <= 0} {
+    error "block: $lef gives $diode's pin $name no antenna diffusion area"
+  }
+}

@@ -82,6 +82,10 @@ foreach inst [[loaded_block] getInsts] {
 }
 require_liberty_cells $liberty $masters
 
+# check the repair's diode and the antenna areas of the cells
+require_diode $diode $lef_dir
+require_antenna_areas
+
 # floorplan on the 12-track site
 step "floorplan"
 if {$floorplan eq ""} {

@@ -253,11 +253,11 @@ def test_long_route_is_repaired(tmp_path):
     assert "block: done:" in output and ", 1 ANTENNA, 0 violations" in output
 
 
-def lef_with(tmp_path, old, new):
-    """A copy of the built LEF folder with one replacement in ANTENNA's LEF."""
+def lef_with(tmp_path, old, new, cell="ANTENNA"):
+    """A copy of the built LEF folder with one replacement in one cell's LEF."""
     folder = tmp_path / "lef"
     shutil.copytree(ROOT / "build" / "lef", folder)
-    path = folder / "ANTENNA.lef"
+    path = folder / f"{cell}.lef"
     text = path.read_text()
     assert text.count(old) == 1
     path.write_text(text.replace(old, new))
@@ -265,12 +265,13 @@ def lef_with(tmp_path, old, new):
 
 
 # (replacement in ANTENNA's LEF, what the flow must say). Below 0.16 um2 of diffusion the kit's cumulative
-# ratio stays 200, so a diode of 0.001 um2 repairs nothing and the one round runs out; OpenROAD refuses a
-# diode with no diffusion area at all.
+# ratio stays 200, so a diode of 0.001 um2 repairs nothing and the one round runs out. The flow refuses a
+# diode with no diffusion area at all before placement.
 BAD_DIODES = {
     "too small": (("ANTENNADIFFAREA 1.0064", "ANTENNADIFFAREA 0.0010"),
                   "block: 1 nets still violate the antenna rules after 1 rounds of repair"),
-    "no diffusion area": (("    ANTENNADIFFAREA 1.0064 LAYER Metal1 ;\n", ""), "ANTENNADIFFAREA is zero"),
+    "no diffusion area": (("    ANTENNADIFFAREA 1.0064 LAYER Metal1 ;\n", ""),
+                          "gives ANTENNA's pin A no antenna diffusion area"),
 }
 
 
@@ -297,3 +298,118 @@ def test_missing_case_file_stops_the_flow(tmp_path, variable):
     print(f"check: a {variable} that names no file stops the flow")
     code, output, out = flow(tmp_path, **{variable: str(path)})
     assert_stopped(code, output, out, f"block: {variable} names no file: {path}")
+
+
+# antenna data of the cells and the diode
+
+TECH_LEF = "$::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+D0 = ("  PIN D0\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    ANTENNAMODEL OXIDE1 ;\n"
+      "      ANTENNAGATEAREA 0.2418 LAYER Metal1 ;\n")
+X_AREA = "    ANTENNADIFFAREA 1.4136 LAYER Metal1 ;\n"
+A_PIN = "  PIN A\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    ANTENNADIFFAREA 1.0064 LAYER Metal1 ;\n"
+
+
+def lef_without_antenna_data(tmp_path):
+    """A copy of the built LEF folder with every ANTENNA line gone from the logic cells' LEFs."""
+    folder = tmp_path / "lef"
+    shutil.copytree(ROOT / "build" / "lef", folder)
+    for path in folder.glob("*.lef"):
+        if path.name != "ANTENNA.lef":
+            path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                                    if not line.lstrip().startswith("ANTENNA")))
+    return folder
+
+
+def read_cells(tmp_path, lef, script, netlist="tests/cases/block/long_route.v", top="long_route"):
+    """Read the technology, the LEFs of lef and a netlist as the flow does, then run script in OpenROAD."""
+    return openroad(tmp_path, f"read_lef {TECH_LEF}\nread_lef {lef}/dp12t_site.lef\n"
+                              f"foreach lef [lsort [glob -directory {lef} *.lef]] {{\n"
+                              "  if {[file tail $lef] ne \"dp12t_site.lef\"} { read_lef $lef }\n}\n"
+                              f"read_verilog {netlist}\nlink_design {top}\n{script}")
+
+
+def test_committed_lefs_pass_the_antenna_checks(tmp_path):
+    print("check: the built LEFs give ANTENNA its diode pin and every logic cell of the block its antenna areas, "
+          "and the block's own ANTENNA is left out of the area check")
+    code, output = read_cells(tmp_path, ROOT / "build" / "lef", "require_diode ANTENNA build/lef\n"
+                              "require_antenna_areas\nputs checked", netlist="block/dp12t_block.v", top="dp12t_block")
+    assert code == 0
+    assert "checked" in output
+
+
+# (cell, replacement in its LEF, the pin that the check must name, or None where it passes). Only areas
+# above zero count, and only the default oxide's gate areas, because check_antennas reads no other.
+GATE_AREA = "      ANTENNAGATEAREA 0.2418 LAYER Metal1 ;\n"
+AREA_CASES = {
+    "D0 without gate area": ("MUX2_X4", D0, D0.replace(GATE_AREA, ""), "MUX2_X4 D0 (gate)"),
+    "D0 with a gate area of 0": ("MUX2_X4", D0, D0.replace("0.2418", "0.0"), "MUX2_X4 D0 (gate)"),
+    "D0 with a gate area of 0.0001": ("MUX2_X4", D0, D0.replace("0.2418", "0.0001"), None),
+    "D0's gate area on OXIDE2 only": ("MUX2_X4", D0, D0.replace("OXIDE1", "OXIDE2"), "MUX2_X4 D0 (gate)"),
+    "D0's gate areas 0 then 0.2418": ("MUX2_X4", D0, D0.replace(
+        GATE_AREA, GATE_AREA.replace("0.2418", "0.0") + GATE_AREA.replace("Metal1", "Metal2")), None),
+    "D0's gate areas 0.2418 then 0": ("MUX2_X4", D0, D0.replace(
+        GATE_AREA, GATE_AREA + GATE_AREA.replace("0.2418 LAYER Metal1", "0.0 LAYER Metal2")), None),
+    "X without diffusion area": ("MUX2_X4", X_AREA, "", "MUX2_X4 X (diffusion)"),
+    "X with a diffusion area of 0": ("MUX2_X4", X_AREA, X_AREA.replace("1.4136", "0.0"), "MUX2_X4 X (diffusion)"),
+}
+
+
+@pytest.mark.parametrize("case", AREA_CASES)
+def test_antenna_areas(tmp_path, case):
+    cell, old, new, missing = AREA_CASES[case]
+    print(f"check: {cell} with {case} {'fails' if missing else 'passes'} the antenna area check")
+    code, output = read_cells(tmp_path, lef_with(tmp_path, old, new, cell), "require_antenna_areas\nputs checked")
+    if missing:
+        assert code != 0
+        assert ("block: 1 signal pins have no antenna area in the LEFs, so check_antennas cannot check their nets: "
+                f"{missing}\n") in output
+    else:
+        assert code == 0
+        assert "checked" in output
+
+
+# (replacement in ANTENNA's LEF, what the check must say after the LEF's path)
+BAD_DIODE_PINS = {
+    "A as an output": ((A_PIN, A_PIN.replace("INPUT", "OUTPUT")),
+                       "gives ANTENNA's pin A the direction OUTPUT, where the diode needs INPUT"),
+    "a second pin": (("  PIN A\n", A_PIN.replace(" A\n", " B\n") + "  END B\n  PIN A\n"),
+                     "gives ANTENNA 2 pins besides power and ground, where the diode needs one"),
+    "a diffusion area of 0": (("ANTENNADIFFAREA 1.0064", "ANTENNADIFFAREA 0.0"),
+                              "gives ANTENNA's pin A no antenna diffusion area"),
+}
+
+
+@pytest.mark.parametrize("case", BAD_DIODE_PINS)
+def test_bad_diode_pin_fails(tmp_path, case):
+    (old, new), says = BAD_DIODE_PINS[case]
+    print(f"check: an ANTENNA LEF with {case} fails the diode check")
+    lef = lef_with(tmp_path, old, new)
+    code, output = read_cells(tmp_path, lef, f"require_diode ANTENNA {lef}")
+    assert code != 0
+    assert f"block: {lef / 'ANTENNA.lef'} {says}" in output
+
+
+def test_missing_diode_fails(tmp_path):
+    print("check: a LEF folder without ANTENNA.lef fails the diode check")
+    lef = tmp_path / "lef"
+    shutil.copytree(ROOT / "build" / "lef", lef, ignore=shutil.ignore_patterns("ANTENNA.lef"))
+    code, output = read_cells(tmp_path, lef, f"require_diode ANTENNA {lef}")
+    assert code != 0
+    assert f"block: no LEF in {lef} has the diode cell ANTENNA" in output
+
+
+def test_long_route_without_antenna_data_stops_the_flow(tmp_path):
+    print("check: the long-route case stops before the floorplan when the logic cells' LEFs have no ANTENNA lines")
+    code, output, out = long_route(tmp_path, BLOCK_LEF=str(lef_without_antenna_data(tmp_path)))
+    assert_stopped(code, output, out, "block: 4 signal pins have no antenna area in the LEFs, so check_antennas "
+                                      "cannot check their nets: MUX2_X4 D0 (gate), MUX2_X4 D1 (gate), "
+                                      "MUX2_X4 S (gate), MUX2_X4 X (diffusion)")
+
+
+def test_diode_without_pin_stops_the_flow(tmp_path):
+    print("check: an ANTENNA LEF without its pin stops the flow before the floorplan")
+    pin = A_PIN + "    PORT\n      LAYER Metal1 ;\n        RECT 0.110 0.500 0.850 1.860 ;\n    END\n  END A\n"
+    lef = lef_with(tmp_path, pin, "")
+    code, output, out = long_route(tmp_path, BLOCK_LEF=str(lef))
+    assert_stopped(code, output, out, f"block: {lef / 'ANTENNA.lef'} gives ANTENNA 0 pins besides power and ground, "
+                                      "where the diode needs one")
