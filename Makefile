@@ -21,7 +21,7 @@ LOGIC := FA_X2 FAI_X2 MUX2_X4 EINV_X4 INV_X4
 RCX := $(LOGIC:%=build/rcx/%.spice)
 BLOCK := build/block/dp12t_block
 
-.PHONY: all venv views extracted models rcx block test unit proof drive gate-level signoff sweep update-views clean
+.PHONY: all venv views extracted models rcx block test unit proof drive gate-level signoff bench-delays sweep update-views clean
 .DELETE_ON_ERROR:
 
 all: views models
@@ -122,6 +122,11 @@ gate-level: $(BLOCK).v
 signoff: views models block
 	$(SIGNOFF) run signoff/dp12t.toml
 
+# one printed delay of each carry bench in the last signoff run against the committed Liberty
+bench-delays: $(VENV)/.installed
+	PYTHONPATH=. $(PYTHON) -m dp12t.bench_delays build/signoff/dp12t \
+	  --corner tt=lib/dp12t_tt_1p20V_25C.lib --corner ss=lib/dp12t_ss_1p08V_125C.lib
+
 # Run one step of make test, print its wall time against its budget in seconds and keep the line for the summary.
 STEPS := build/steps.txt
 define timed
@@ -131,11 +136,12 @@ endef
 
 test:
 	@mkdir -p build && rm -f $(STEPS)
-	$(call timed,layouts and views,180,-j$(JOBS) views)
-	$(call timed,extraction and characterisation,1200,models rcx)
+	$(call timed,layouts and views,60,-j$(JOBS) views)
+	$(call timed,extraction and characterisation,1500,models rcx)
 	$(call timed,routed block,360,block)
-	$(call timed,unit proof drive and gate-level tests,120,unit proof drive gate-level)
-	$(call timed,signoff run,1200,signoff)
+	$(call timed,unit proof drive and gate-level tests,300,unit proof drive gate-level)
+	$(call timed,signoff run,840,signoff)
+	$(call timed,bench delays against the Liberty,60,bench-delays)
 	@echo "step times:"
 	@cat $(STEPS)
 	@echo "signoff/pending:"
