@@ -63,7 +63,9 @@ The kit's rule on every metal is a cumulative ratio of metal area to gate area o
 
 After detailed routing the flow runs ``check_antennas``. Where a net violates, it runs ``repair_antennas ANTENNA -diode_only``, connects the new diodes' rails, routes again and checks again, for at most 3 rounds (``BLOCK_ANTENNA_ROUNDS``). It stops with an error if the repair inserts no diode or a net still violates after the last round. The repair takes diodes only and no jumpers to higher metal, so each repaired net shows its diode. The first check's report is ``build/block/dp12t_block_antenna.rpt`` and the later ones ``dp12t_block_antenna_repaired.rpt``.
 
-``tests/cases/block/long_route.v`` with ``long_route_floorplan.tcl`` is a case for this: a die 600 um wide with MUX2_X4's D0 pin at one end and its other pins at the other, so d0 runs about 580 um on Metal3. ``tests/test_block_flow.py`` runs ``block/flow.tcl`` on it with one round of repair, ``BLOCK_VERILOG``, ``BLOCK_TOP`` and ``BLOCK_FLOORPLAN`` naming the case's netlist, top module and floorplan. In that test, run on the flow and views of commit e34fc7c, d0's cumulative Metal3 ratio was 485.9 against 200 before repair, one ANTENNA was placed beside the mux on d0, and the check after found no violating net. The test also holds check_antennas' partial Metal3 ratio within 3 % of a hand figure, d0's Metal3 in the DEF at 0.20 um wide over 0.2418 um2: 586.32 um gave 485.0 against 485.32 in the same run. With ANTENNA's diffusion area cut to 0.001 um2 in a copy of its LEF, the round runs out and the flow fails, and without the area OpenROAD refuses the diode (GRT-0244).
+``tests/cases/block/long_route.v`` with ``long_route_floorplan.tcl`` is a case for this: a die 600 um wide with MUX2_X4's D0 pin at one end and its other pins at the other, so d0 runs about 580 um on Metal3. ``tests/test_block_flow.py`` runs ``block/flow.tcl`` on it with one round of repair, ``BLOCK_VERILOG``, ``BLOCK_TOP`` and ``BLOCK_FLOORPLAN`` naming the case's netlist, top module and floorplan. In that test, run on the flow and views of commit e34fc7c, d0's cumulative Metal3 ratio was 485.9 against 200 before repair, one ANTENNA was placed beside the mux on d0, and the check after found no violating net. The test also holds check_antennas' partial Metal3 ratio within 3 % of a hand figure, d0's Metal3 in the DEF at 0.20 um wide over 0.2418 um2: 586.32 um gave 485.0 against 485.32 in the same run. With ANTENNA's diffusion area cut to 0.001 um2 in a copy of its LEF, the round runs out and the flow fails, and without the area the flow stops before the floorplan.
+
+A missing area would make this check pass a violating net, because ``check_antennas`` counts no gate on an input without ``ANTENNAGATEAREA``. With every ``ANTENNA`` line removed from the logic cells' LEFs, the long-route case exited 0 with no violating net. The flow therefore checks, after ``link_design`` and before the floorplan, that every signal pin of every cell in the netlist has its area (gate area on an input, diffusion area on an output, ANTENNA's own input aside), and that ANTENNA's LEF gives it one input with diffusion area. Either fault stops the flow with one error line that names the pins or the LEF, where OpenROAD would otherwise stop inside ``repair_antennas`` with a Tcl error of its own. OpenROAD's Tcl interface cannot return a pin's antenna areas, so the check writes the cell's library back out as LEF (``odb::write_macro_lef``) into a temporary file and reads the areas there.
 
 The example block routes with no violating net, so its repair inserts nothing. Its netlist places one ANTENNA on ``bypass``, which reaches all eight muxes, so that the routed block and the ``routed`` check hold the cell.
 

@@ -166,7 +166,7 @@ FAI_X2 is sized for the carry chain (doc/carry.rst) and drawn as one unbroken st
 
 A, B and CI are horizontal Metal1 buses between the diffusions that contact every gate of their net. Over the carry stage the 1.20 um CI NMOS and 1.60 um PMOS leave room for gate contact centres between 1.92 and 2.74 um only, so the buses run at 1.96, 2.30 and 2.64 um there and step up to the signal tracks at 2.10, 2.52 and 2.94 um, B first and CI last, each at least 0.34 um after the bus above it. The buses span both stages, so no Metal1 strap can join the N and P drains of CON or SN inside them. In FA_X2 the N drain reaches the CO inverter's gate from below and the P drain reaches it from above, and the gate poly, widened between the two contacts, joins them. The S inverter's gate joins the SN drains in the same way. This puts about six squares of gate poly and two gate contacts between the N and P drains of CON and of SN, which an extraction without resistance leaves out. In FAI_X2, Metal1 straps just beyond the ends of the diffusion join CON at the left and SN at the right, and the n_ci drains are bridged over the partners' VSS sources at 0.99 um and the p_ci drains over their VDD sources at 3.49 um. Neither cell has Metal2.
 
-Every contacted source and drain of every cell holds as many contacts as the kit's Cont rules and the cell's own wiring allow. ``dp12t/contacts.py`` adds them in ``layout/generate.py`` after the cell is drawn, in a column at the 0.34 um contact pitch from the contact that the drawing placed, covered by a Metal1 bar that keeps the kit's Metal1 space to every other shape. A tie under a rail keeps its contacts on site edges, because the rows above and below share the tie band and may be shifted by any number of sites. ``generate.py`` prints each cell's count, before and after, and what the Cont rules alone would allow where no wire crossed.
+Every contacted source and drain of every cell holds as many contacts as the kit's Cont rules and the cell's own wiring allow. ``dp12t/contacts.py`` adds them in ``layout/generate.py`` after the cell is drawn, in a column at the 0.34 um contact pitch from the contact that the drawing placed and in rows across that column where the junction is wide enough, covered by a Metal1 bar that keeps the kit's Metal1 space to every other shape. A tie under a rail keeps its contacts on site edges, because the rows above and below share the tie band and may be shifted by any number of sites. Across a column of five or more contacts the rows keep to four places, because a larger array needs the kit's wider Cnt.b1 spacing. The filler tries the column first and the row first and keeps the order that places more. ``generate.py`` prints each cell's count, before and after, and what the Cont rules alone would allow on the grid of each drawn contact where no wire crossed.
 
 The PMOS of both cells end at 4.56 um, the top of the template's band, because the 1.60 um carry PMOS needs the whole band. The lclayout cells end theirs at 4.54 um, and the two abut cleanly.
 

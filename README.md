@@ -11,7 +11,17 @@ make        # Python packages into build/venv, the lclayout technology file, eve
 make test   # make, the unit tests, proofs, drive check, routed block and gate-level test, then signoff run signoff/dp12t.toml, then signoff/pending
 ```
 
-`.ci/run` installs the system packages the build uses (make, patch, Python 3.13 with venv) and calls `make test` with an empty HOME. `make test` runs its steps in turn and prints each one's wall time against its budget, in lines that begin `step:` (set-up, layouts and views, extraction and characterisation, routed block, unit, proof, drive and gate-level tests, and `signoff run`), and lists them again at the end.
+`.ci/run` installs the system packages the build uses (make, patch, Python 3.13 with venv) and calls `make test` with an empty HOME. `make test` runs its steps in turn and prints each one's wall time against its budget, in lines that begin `step:`, and lists them again at the end:
+
+| Step | Budget on 2 cores |
+|---|---|
+| set-up (`.ci/run`) | 180 s |
+| layouts and views | 60 s |
+| extraction and characterisation | 1500 s |
+| routed block | 360 s |
+| unit, proof, drive and gate-level tests | 300 s |
+| `signoff run` | 840 s |
+| bench delays against the Liberty | 60 s |
 
 ## Required tools
 
@@ -66,9 +76,9 @@ Leakage in each input state is the power drawn from VDD plus the power drawn fro
 
 FAI_X2's SN stage switches only after CON, so SN's delay depends on the load on CON as well as on its own. SN's tables are taken with CON at 15 fF, one FAI_X2 CI (10.0 fF at tt) and 5 fF of wire (about 29 um at the 0.173 fF/um that OpenROAD's IHP platform sets for signal wires), and CON's `max_capacitance` is the same 15 fF, so OpenSTA flags any heavier use of CON. Taken with CON at the table's top load of 0.6 pF, every sum path would carry more than 2 ns of CI to CON. CON's own tables are taken with CON swept as usual. `tests/test_fai_sum_load.py` compares SN's tables with a second simulation at two table points, and one sum delay of a simulated three-bit ripple with OpenSTA's figure on the same netlist.
 
-The characteriser prints the ngspice time of each cell and corner and its total scaled to 2 cores. It writes each Liberty file under a temporary name and keeps it only if the project's Liberty reader accepts it. `python -m dp12t.liberty FILE` runs that reader on its own. It refuses any group or attribute that the writer does not write, units and thresholds other than the writer's, a number that is garbled or not finite, a negative slew, capacitance, area, leakage or index, and a delay earlier than the start of its input ramp. `dp12t.verilog` then writes `verilog/CELL.v` with a `specify` block whose delays are the tt Liberty's entries at one table point, named in each file's header. TAP, FILL1 and FILL2 are area-only cells in the Liberty, and the bench `benches/no_logic.sp` holds the current each draws between the rails to 1 nA in place of the logic and arcs checks. ANTENNA, the diode of the block's antenna repair, has an input and no output: its Liberty cell gives its area and A's capacitance and is `dont_use`, and its Verilog model is an empty module with the input. The kit's diode model carries a transit time of 0.7 us, on which ngspice's transient steps stall, so A's capacitance is the mean of its small-signal capacitance at 13 biases across the swing, which is its charge over the swing. The same bench holds the current that ANTENNA draws with A at VDD to 1 nA: 0.089 nA at tt and 0.680 nA at ss in `signoff run` of `.ci/run` at commit e34fc7c, most of it the soft breakdown term of the kit's model. The carry benches `benches/fa_carry.sp`, `fai_carry.sp` and `carry_chain.sp` hold the adders' carry rows at tt and ss, and `doc/carry.rst` gives their figures.
+The characteriser prints the ngspice time of each cell and corner and its total scaled to 2 cores. It writes each Liberty file under a temporary name and keeps it only if the project's Liberty reader accepts it. `python -m dp12t.liberty FILE` runs that reader on its own. It refuses any group or attribute that the writer does not write, units and thresholds other than the writer's, a number that is garbled or not finite, a negative slew, capacitance, area, leakage or index, and a delay earlier than the start of its input ramp. It also holds every cell to the form that the writer gives it. Every output needs a function and a `max_capacitance` above zero, and for each input that its function or `three_state` follows, one arc of each kind without a `when` (combinational, or `three_state_enable` and `three_state_disable`). Each arc carries all four delay tables and a `timing_sense` that agrees with the function or `three_state` where its `when` holds. Every input needs its capacitances and `max_transition`, and carries no function, `three_state` or timing. Functions, three-state conditions and `when` conditions must parse and may name only the cell's inputs. Only a cell without an output may be `dont_use` or `dont_touch`, and it must then be both. Only a cell without pins may be `is_filler_cell`, and every area must be above zero. A cell of the cell table (`dp12t/cells.py`) must have exactly the table's pins, directions and `three_state`, and is `is_filler_cell` exactly when its LEF class is `CORE SPACER`. Its function is not compared with the table's, because the Verilog model takes its logic from the table and the gate-level entry of the MUX2_X4 swap fault writes that model from a patched table beside the committed Liberty. A cell under any other name is held to the general rules only. `dp12t.verilog` reads its Liberty file through this reader and fails on any cell that it writes and the file lacks, TAP and the fillers included. `dp12t.verilog` then writes `verilog/CELL.v` with a `specify` block whose delays are the tt Liberty's entries at one table point, named in each file's header. TAP, FILL1 and FILL2 are area-only cells in the Liberty, and the bench `benches/no_logic.sp` holds the current each draws between the rails to 1 nA in place of the logic and arcs checks. ANTENNA, the diode of the block's antenna repair, has an input and no output: its Liberty cell gives its area and A's capacitance and is `dont_use`, and its Verilog model is an empty module with the input. The kit's diode model carries a transit time of 0.7 us, on which ngspice's transient steps stall, so A's capacitance is the mean of its small-signal capacitance at 13 biases across the swing, which is its charge over the swing. The same bench holds the current that ANTENNA draws with A at VDD to 1 nA: 0.089 nA at tt and 0.680 nA at ss in `signoff run` of `.ci/run` at commit e34fc7c, most of it the soft breakdown term of the kit's model. The carry benches `benches/fa_carry.sp`, `fai_carry.sp` and `carry_chain.sp` hold the adders' carry rows at tt and ss, and `doc/carry.rst` gives their figures.
 
-`python -m dp12t.sweep` (`make sweep` for the schematic pass) sized FAI_X2 for the carry chain. It draws each point with FAI_X2's own generator, runs `carry_chain`, `fai_carry`, the 16-bit ripple `benches/ripple16.sp` and the CI load `benches/fai_ci_load.sp` on the schematic or on the point's extraction, and characterises the points named with `--sta` to time the same ripple (`benches/ripple16.v`) in OpenSTA. It is not part of `make test`: its extracted pass at commit 5664be3 took 23 minutes on 8 cores. `doc/carry.rst` gives the rule that chose FAI_X2's sizes and the tables, which are kept in `doc/sweep/`. `tests/test_sweep.py` checks the rule, the readers and that the drawn sizes are the committed table's choice, and compares the chosen row's 16-bit path with the sum of its own bench figures and its CI load with the tt Liberty.
+`python -m dp12t.sweep` (`make sweep` for the schematic pass) sized FAI_X2 for the carry chain. It draws each point with FAI_X2's own generator, runs `carry_chain`, `fai_carry`, the 16-bit ripple `benches/ripple16.sp` and the CI load `benches/fai_ci_load.sp` on the schematic or on the point's extraction, and characterises the points named with `--sta` to time the same ripple (`benches/ripple16.v`) in OpenSTA. It is not part of `make test`: its extracted pass at commit 5664be3 took 23 minutes on 8 cores. `doc/carry.rst` gives the rule that chose FAI_X2's sizes and the tables, which are kept in `doc/sweep/`. `tests/test_sweep.py` checks the rule, the readers and that the drawn sizes are the committed table's choice, and compares the chosen row's 16-bit path with the sum of its own bench figures and its CI load with the tt Liberty. The sweep writes its tables with Python's csv module, which quotes a field that holds a comma, and its reader refuses a row whose fields do not match the header, a repeated header or point, and a figure that is not a finite number. It refuses `--netlist` and `--extract` on one point, a point given twice, a point outside `--points`, an option without names, an output folder under a file and a missing `signoff`, `ngspice` or `sta` before it writes anything.
 
 ## Checks of the project's own
 
@@ -82,16 +92,17 @@ The characteriser prints the ngspice time of each cell and corner and its total 
 | `arcs` compares only the rise-plus-fall energy and leakage within a factor of 1.35, and does not simulate disable arcs | INV_X4's energy and leakage are compared with second simulations within 3 %, and EINV_X4's disable time within 3 % or 2 ps, in `tests/test_characterise_figures.py` |
 | `pex` cannot extract a tapless logic cell with wire resistance (row `tool:pex:rc`) | `dp12t.rcx` extracts the logic cells with wire resistance, and `tests/test_rc_against_liberty.py` holds the tt Liberty within 5 % or 2 ps of the rc netlist at one point of FA_X2 CI to CO and INV_X4 A to Y |
 | `arcs` loads CON with SN's table load, so it cannot judge SN's tables, which are taken with CON at 15 fF (row `dp12t:arcs:FAI_X2/*-SN*`) | `tests/test_fai_sum_load.py` simulates CI to SN with CON at 15 fF at two table points within 3 %, and compares one sum delay of a three-bit ripple with OpenSTA within 5 % or 2 ps |
-| `lef` does not judge antenna data | `tests/test_lef.py` compares the LEF writer's `ANTENNAGATEAREA` of MUX2_X4 D0 and INV_X4 A and `ANTENNADIFFAREA` of INV_X4 Y and ANTENNA A with hand figures from the drawn sizes, checks the rounding to four places at its half-unit edge, and traces the nets of a drawn one-gate case |
+| `lef` does not judge antenna data | `tests/test_lef.py` compares the LEF writer's `ANTENNAGATEAREA` of MUX2_X4 D0 and INV_X4 A and `ANTENNADIFFAREA` of INV_X4 Y and ANTENNA A with hand figures from the drawn sizes, checks the rounding to four places at its half-unit edge, and traces the nets of a drawn one-gate case. The writer refuses a GDS whose labels do not fit the cell: two labels on one pin shape, a pin whose shapes lie on unconnected nets or share a net with another pin, a logic input that reaches no gate, an output that reaches no drain, and an antenna cell's input that reaches no diode. It checks every output path before it reads a GDS and writes nothing unless every file of the run can be made. `layout/generate.py` refuses a layout whose pin labels are not exactly the cell table's pins and the rails |
 | `arcs` does not simulate ANTENNA, whose bench stands in | `test_antenna_capacitance_against_hand_calculation` integrates the kit's diode equations over the swing with the extracted wiring and holds the Liberty's A capacitance within 3 % |
 | `routed` does not check antennas | the block flow fails if `check_antennas` finds a violating net after its rounds of repair, and `tests/test_block_flow.py` runs the long-route case, whose violation one ANTENNA repairs |
 | the kit chain's per-bit delay in `carry_chain` has no second method | `tests/test_kit_chain_sta.py` times the same kit chain in OpenSTA with the kit's tt Liberty and compares it with the bench within 20 % |
+| `spec` reads only the ratios of `fa_carry` and `fai_carry`, so a delay that moves within a ratio's room passes (FAI_X2's A to CON fall scaled by 0.8 moved only stretch rows before the binding `fai_ci_margin_*` rows) | `python -m dp12t.bench_delays` (`make bench-delays`), the step after `signoff run`, checks that `report.json` records a finished `spec` check of the benches as they stand, reads FA_X2's `ci_fall_ab10_ps` and FAI_X2's `a_fall_bc10_ps` from that run's logs at tt and ss, and requires each within 10 % of the committed Liberty at the bench's printed input slew and the next bit's CI capacitance. `report.json` holds no printed figure, so the run logs under `build/signoff/dp12t/spec/` are read |
 
 Planted bugs for these stand in `tests/faults/`, and the tests apply them to a copy.
 
 ## Block
 
-`block/dp12t_block.v` is an 8-bit adder built from the library's cells, with a bypass to b and two bus drivers. `make block` places and routes it with OpenROAD (`block/flow.tcl`), which first runs the Liberty reader on the Liberty file and stops if any instance, TAP, filler or ANTENNA has no Liberty cell, and merges the cells' GDS into `build/block/dp12t_block.gds`, and `signoff run` judges that layout in its `routed` check. Every signal pin of the LEF carries its antenna data, and after detailed routing the flow runs `check_antennas`, repairs a violating net with ANTENNA diodes, routes again and fails if a net still violates. `doc/block.rst` is the guide to placing and routing with dp12t and gives the block's figures.
+`block/dp12t_block.v` is an 8-bit adder built from the library's cells, with a bypass to b and two bus drivers. `make block` places and routes it with OpenROAD (`block/flow.tcl`), which first runs the Liberty reader on the Liberty file and stops if any instance, TAP, filler or ANTENNA has no Liberty cell, and merges the cells' GDS into `build/block/dp12t_block.gds`, and `signoff run` judges that layout in its `routed` check. Every signal pin of the LEF carries its antenna data, and after detailed routing the flow runs `check_antennas`, repairs a violating net with ANTENNA diodes, routes again and fails if a net still violates. Before the floorplan the flow stops if ANTENNA's LEF does not give it exactly one pin besides the rails, an input with antenna diffusion area, or if a signal pin of a cell in the netlist has no antenna area in its LEF (an input without gate area, an output without diffusion area), because `check_antennas` passes the nets of such a pin unchecked. OpenROAD's Tcl interface cannot return a pin's antenna areas, so the check writes the cell's library back out as LEF with `odb::write_macro_lef` and reads the areas from that text. `doc/block.rst` is the guide to placing and routing with dp12t and gives the block's figures.
 
 `make gate-level` runs `block/gate_level.sh` on the source netlist and on the routed netlist that OpenROAD writes. The runner compiles the netlist with the committed models of `verilog/` and their path delays (`iverilog -g2012 -gspecify`), and compares it with the behavioural model `block/dp12t_block_model.v` over a fixed list of directed vectors and a fixed count of random vectors from a fixed seed. Each vector is sampled well after the slowest path has settled, and an output that moves later than the slowest path allows fails. Both times are derived in `block/dp12t_block_tb.v`. The testbench never raises oe_y and oe_a together, and it releases the bus for one sample time before the other driver takes it. A mismatch, an X or Z on y, co or an enabled bus, or a bus that is not released prints a line that begins `gate-level:` and fails the run. You can give the runner `--netlist FILE`, `--models DIR` and `--output DIR` (default `build/block`). The simulation stops after 120 s and the runner then reports a time-out.
 
