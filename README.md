@@ -64,7 +64,7 @@ Wire resistance adds 0.6 to 1.0 % here. Until commit 6355e29 every source and dr
 
 The filled columns take a third of the resistance out of INV_X4, and their Metal1 adds 0.27 fF of wiring. On the signoff netlist, which has no resistance, INV_X4 is therefore 0.2 % slower. On the rc netlist the rise is 0.16 % faster and the fall 0.08 % slower. With one contact a node, a hand estimate of 15 ohm of poly from A to the gates times their 10.9 fF and 9.6 ohm from the drains to Y times the load gave 0.44 to 0.56 ps of the 0.76 to 0.82 ps that wire resistance added, and the contacts to the rails, about 7 ohm each, gave the rest. FA_X2's carry path slows by 1.3 to 1.4 % on the signoff netlist and 0.9 to 1.2 % on the rc netlist, where its extraction went from 781 to 594 ohm and from 10.51 to 12.24 fF in all. The characteriser, run on the rc netlists at commit 47b5edf, gave 77.15 and 71.88 ps for INV_X4 at the same point, with one contact a node.
 
-The characterisation of all eight cells at tt and ss on 2 workers took 960 s of wall time on the capacitance-only netlists and 817 s on the rc netlists, on 19 December 2026 with other simulations sharing the machine, so the two times differ by noise more than by the netlists. ngspice time for FA_X2 and INV_X4 at tt was 434 s on the capacitance-only netlists and 470 s on the rc netlists. In `.ci/run` at commit 571c85a, alone on 2 cores, the characterisation of the committed Liberty took 667 s of wall time, 56 % of its 20 minutes, with FAI_X2's SN runs taken apart from its CON runs (20 runs a corner for FAI_X2 where there were 14). In `.ci/run` at commit 511321d, pinned to 2 cores, the 102 runs took 467 s of wall time, 39 % of the budget, and at commit 38dc38d, with FAI_X2 resized and every wide diffusion contacted, 469 s.
+The characterisation of all eight cells at tt and ss on 2 workers took 960 s of wall time on the capacitance-only netlists and 817 s on the rc netlists, on 19 December 2026 with other simulations sharing the machine, so the two times differ by noise more than by the netlists. ngspice time for FA_X2 and INV_X4 at tt was 434 s on the capacitance-only netlists and 470 s on the rc netlists. In `.ci/run` at commit 571c85a, alone on 2 cores, the characterisation of the committed Liberty took 667 s of wall time, 56 % of its 20 minutes, with FAI_X2's SN runs taken apart from its CON runs (20 runs a corner for FAI_X2 where there were 14). In `.ci/run` at commit 511321d, pinned to 2 cores, the 102 runs took 467 s of wall time, 39 % of the budget, and at commit 38dc38d, with FAI_X2 resized and every wide diffusion contacted, 469 s. At commit 24c1ed8, on a clean clone pinned to 2 cores, the step took 552 s of its 1500 s.
 
 ### Tables
 
@@ -96,7 +96,7 @@ The characteriser prints the ngspice time of each cell and corner and its total 
 | `arcs` does not simulate ANTENNA, whose bench stands in | `test_antenna_capacitance_against_hand_calculation` integrates the kit's diode equations over the swing with the extracted wiring and holds the Liberty's A capacitance within 3 % |
 | `routed` does not check antennas | the block flow fails if `check_antennas` finds a violating net after its rounds of repair, and `tests/test_block_flow.py` runs the long-route case, whose violation one ANTENNA repairs |
 | the kit chain's per-bit delay in `carry_chain` has no second method | `tests/test_kit_chain_sta.py` times the same kit chain in OpenSTA with the kit's tt Liberty and compares it with the bench within 20 % |
-| `spec` reads only the ratios of `fa_carry` and `fai_carry`, so a delay that moves within a ratio's room passes (FAI_X2's A to CON fall scaled by 0.8 moved only stretch rows before the binding `fai_ci_margin_*` rows) | `python -m dp12t.bench_delays` (`make bench-delays`), the step after `signoff run`, checks that `report.json` records a finished `spec` check of the benches as they stand, reads FA_X2's `ci_fall_ab10_ps` and FAI_X2's `a_fall_bc10_ps` from that run's logs at tt and ss, and requires each within 10 % of the committed Liberty at the bench's printed input slew and the next bit's CI capacitance. `report.json` holds no printed figure, so the run logs under `build/signoff/dp12t/spec/` are read |
+| `spec` reads only the ratios of `fa_carry` and `fai_carry`, so a delay that moves within a ratio's room passes (FAI_X2's A to CON fall scaled by 0.8 moved only stretch rows before the binding `fai_ci_margin_*` rows) | `python -m dp12t.bench_delays` (`make bench-delays`), the step after `signoff run`, checks that `report.json` records a finished `spec` check of the benches as they stand, reads FA_X2's `ci_fall_ab10_ps` and FAI_X2's `a_fall_bc10_ps` from that run's logs at tt and ss, and requires each within 10 % of the committed Liberty at the bench's printed input slew and the next bit's CI capacitance. `report.json` holds no printed figure, so the run logs under `build/signoff/dp12t/spec/` are read. In `.ci/run` at commit 24c1ed8 the ratios of bench to Liberty were 1.006 and 1.080 at tt and 1.007 and 1.079 at ss, FA_X2 first. With the patch of the fault `fai_carry_a_fall_scaled` applied to the benches and views of that commit, `signoff run --only spec` failed `fai_ci_margin_fall` at 0.973 and this step read the FAI_X2 ratio as 0.864 at tt and 0.863 at ss |
 
 Planted bugs for these stand in `tests/faults/`, and the tests apply them to a copy.
 
