@@ -2,7 +2,6 @@
 import argparse
 import hashlib
 import json
-import math
 import re
 import sys
 from collections import namedtuple
@@ -10,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dp12t import liberty
+from dp12t import liberty, measure
 
 # A bench delay must lie within this share of the Liberty's delay at the bench's own slew and load.
 TOLERANCE = 0.10
@@ -23,8 +22,6 @@ DELAYS = (
     Delay("fai_carry", "a_fall_bc10_ps", "a_slew_rise_ps", "FAI_X2", "CON", "A", "B&!CI", "cell_fall", "FAI_X2", "CI"),
 )
 
-PRINTED = re.compile(r"(\w+) = (\S+)")
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
 class BenchError(Exception):
@@ -64,24 +61,22 @@ def check_deck(report, folder, bench):
         raise BenchError(f"{Path(folder) / 'report.json'}: {deck} changed since the run")
 
 
-def read_printed(path):
-    """The figures that a run printed as 'name = number'. A name printed twice must repeat its value."""
+def read_printed(path, names):
+    """The figures of names that a run printed. A name printed twice must repeat its value."""
     try:
-        lines = Path(path).read_text().splitlines()
+        text = Path(path).read_text()
     except OSError as error:
         raise BenchError(f"{path}: cannot read: {error.strerror or error}") from None
+    try:
+        found = measure.printed(text, names)
+    except measure.MeasureError as error:
+        raise BenchError(f"{path}: {error}") from None
     figures = {}
-    for line in lines:
-        match = PRINTED.fullmatch(line.strip())
-        if not match:
-            continue
-        name, text = match.groups()
-        if not NUMBER.fullmatch(text) or not math.isfinite(float(text)):
-            raise BenchError(f"{path}: {name} is {text!r}, which is no finite number")
-        value = float(text)
-        if figures.get(name, value) != value:
-            raise BenchError(f"{path}: {name} is printed as {figures[name]:g} and {value:g}")
-        figures[name] = value
+    for name, values in found.items():
+        if len(set(values)) > 1:
+            raise BenchError(f"{path}: {name} is printed as {values[0]:g} and {values[1]:g}")
+        if values:
+            figures[name] = values[0]
     return figures
 
 
@@ -149,7 +144,8 @@ def check(folder, corners):
             raise BenchError(str(error)) from None
         for delay in DELAYS:
             log = Path(folder) / "spec" / delay.bench / corner / "run.log"
-            bench, table, slew, load = compare(delay, corner, library, path, read_printed(log))
+            bench, table, slew, load = compare(delay, corner, library, path,
+                                               read_printed(log, (delay.figure, delay.slew)))
             if table <= 0:
                 raise BenchError(f"{path}: cell ({delay.cell}): {delay.table} is {table:g} ps at the bench's point")
             ratio = bench / table

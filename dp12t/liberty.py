@@ -507,13 +507,12 @@ def check_output(pin, where, inputs, known):
     function = expression(pin, "function", where, inputs)
     off = expression(pin, "three_state", where, inputs) if first(pin, "three_state") is not None else None
     if known is not None:
-        for key, table in (("three_state", known.three_state),):
-            found, wanted = first(pin, key), table.get(name)
-            if found is None and wanted:
-                raise LibertyError(f'{where}: no {key}, the cell table\'s is "{wanted}"')
-            if found is not None and text_of(found) != wanted:
-                stated = f'"{wanted}"' if wanted else "none"
-                raise LibertyError(f'{where}: {key} is "{text_of(found)}", the cell table\'s is {stated}')
+        found, wanted = first(pin, "three_state"), known.three_state.get(name)
+        if found is None and wanted:
+            raise LibertyError(f'{where}: no three_state, the cell table\'s is "{wanted}"')
+        if found is not None and text_of(found) != wanted:
+            stated = f'"{wanted}"' if wanted else "none"
+            raise LibertyError(f'{where}: three_state is "{text_of(found)}", the cell table\'s is {stated}')
     for key in CHARGE:
         if off is None and first(pin, key) is not None:
             raise LibertyError(f"{where}: {key} on an output without three_state")

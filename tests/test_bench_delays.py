@@ -137,8 +137,8 @@ def drop(name):
     (drop("a_fall_bc10_ps"), "fai_carry at tt: no figure a_fall_bc10_ps"),
     (drop("ci_slew_fall_ps"), "fa_carry at tt: no figure ci_slew_fall_ps"),
     (lambda delay, corner, text: [line.replace("e+", "x+") if line.startswith(delay.figure) else line for line in text],
-     "which is no finite number"),
-    (lambda delay, corner, text: [f"{delay.figure} = nan"] + text[:1], "'nan', which is no finite number"),
+     "ngspice printed 'ci_fall_ab10_ps = 1.2990"),
+    (lambda delay, corner, text: [f"{delay.figure} = nan"] + text[:1], "ngspice printed 'ci_fall_ab10_ps = nan'"),
     (lambda delay, corner, text: text + [f"{delay.figure} = 1.0e+02"], "is printed as"),
 ], ids=["delay missing", "slew missing", "garbled", "nan", "printed twice"])
 def test_bad_run_log_fails(tmp_path, lines, says, capsys):
