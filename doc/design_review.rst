@@ -111,12 +111,12 @@ The plan was reviewed before any design work. Each finding below keeps the numbe
      - The characterisation budget is full before the synthesis step. 51 ngspice runs a corner become about 80 with the core cells, and signoff's ``arcs`` re-simulates about 144 ``when`` groups a corner against 61, while the time of ``signoff run`` was recorded nowhere.
      - medium
      - ``make test`` prints the wall time of each step against its budget in lines that begin ``step:``, and ``.ci/run`` prints the set-up time. The step that adds MUX4_X2 measures characterisation and ``signoff run`` on 2 cores and cuts repeated work until both fit, never an arc, a corner or a check.
-     - The step lines of ``.ci/run`` on a clean clone of commit 511321d, pinned to 2 cores: set-up 38 s (budget 180 s), layouts and views 4 s (180 s), extraction and characterisation 477 s (1200 s), routed block 7 s (360 s), unit, proof, drive and gate-level tests 135 s (120 s, over by 15 s), ``signoff run`` 199 s (1200 s), 860 s in all. At commit 38dc38d the same steps took 39, 4, 479, 12, 150 and 238 s, 922 s in all, with the unit step 30 s over its budget (row ``plan:budget:unit_tests`` in ``signoff/pending`` until the step met the 300 s of finding 29). At commit e34fc7c, with ANTENNA and the antenna tests, they took 63, 6, 793, 21, 247 and 260 s, 1390 s in all, the unit step 127 s over its budget.
+     - The step lines of ``.ci/run`` on a clean clone of commit 511321d, pinned to 2 cores: set-up 38 s (budget 180 s), layouts and views 4 s (180 s), extraction and characterisation 477 s (1200 s), routed block 7 s (360 s), unit, proof, drive and gate-level tests 135 s (120 s, over by 15 s), ``signoff run`` 199 s (1200 s), 860 s in all. At commit 38dc38d the same steps took 39, 4, 479, 12, 150 and 238 s, 922 s in all, with the unit step 30 s over its budget (row ``plan:budget:unit_tests`` in ``signoff/pending`` while the step is over the 300 s of finding 29). At commit e34fc7c, with ANTENNA and the antenna tests, they took 63, 6, 793, 21, 247 and 260 s, 1390 s in all, the unit step 127 s over its budget.
    * - 29
      - The budget does not hold the core cells and a fast corner. The characterisation took 793 s on 2 cores at commit e34fc7c and 469 s at 38dc38d at the same size. Scaled to about 80 runs a corner, the slower run gives about 1240 s against the 20-minute row, and a fast corner adds about 620 s of characterisation and 310 s of sign-off, where those rows had 362 s spare.
      - medium
      - ``make test`` holds its steps to the changed plan: layouts and views 60 s, extraction and characterisation 1500 s, routed block 360 s (with the flow-scripts platform run once it exists), unit, proof, drive and gate-level tests 300 s, ``signoff run`` 840 s. The fast corner enters CI only after repeated work is cut and the total is measured within 60 minutes on 2 cores, and is otherwise a listed miss.
-     - The step lines of ``.ci/run`` on a clean clone of commit 24c1ed8 with an empty HOME, pinned to 2 cores: set-up 48 s, layouts and views 5 s, extraction and characterisation 552 s, routed block 11 s, unit, proof, drive and gate-level tests 262 s, ``signoff run`` 263 s, bench delays 2 s, 1143 s in all, every step within its budget. The step that adds MUX4_X2 and the fast corner's step read the same lines again.
+     - The step lines of ``.ci/run`` on a clean clone of commit 24c1ed8 with an empty HOME, pinned to 2 cores: set-up 48 s, layouts and views 5 s, extraction and characterisation 552 s, routed block 11 s, unit, proof, drive and gate-level tests 262 s, ``signoff run`` 263 s, bench delays 2 s, 1143 s in all, every step within its budget. At commit 0ff40de, pinned the same way, they took 76, 9, 852, 22, 356, 457 and 3 s, 1775 s in all, the unit step 56 s over its budget. The step that adds MUX4_X2 and the fast corner's step read the same lines again.
 
 Second review of the plan
 -------------------------
